@@ -1,0 +1,79 @@
+.subckt bias_gen DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE HIGH VB VMID VREP VDD VSS
+
+* divider
+xrtop VDD TAP VSS rppd w=0.5u l=96.6u b=19 $ 1 Mohm arm, 2 Mohm keeps its power near 2 nW at 1/16 duty
+xrbot TAP DIVB VSS rppd w=0.5u l=96.6u b=19 $ equal arm, same shape so that the ratio holds at every corner
+xndiv DIVB DIV_EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ about 1 kohm on at VDDL, 0.1% of the arm
+cwtap TAP VSS 2f $ wire estimate
+
+* vmid hold
+xnmid TAP MID_TRACK VMID VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel against hold leakage at ff_hot
+cmid VMID VSS cap_cmim w=25.8u l=25.8u $ 1 pF holds VMID within 0.5% of VDD over a frame
+cwmid VMID VSS 2f $ wire estimate
+
+* replica
+xrep VMID VREP VDD VSS VB core_inv
+cwrep VREP VSS 1f $ wire estimate
+
+* sampled pair
+xnsrep VREP PAIR_TRACK SREP VSS sg13_lv_nmos w=0.3u l=0.13u $ same as the vmid side so that injection is common mode
+xnsmid VMID PAIR_TRACK SMID VSS sg13_lv_nmos w=0.3u l=0.13u $ same as the vrep side
+csrep SREP VSS cap_cmim w=3.65u l=3.65u $ 20 fF, five times the comparator gate so that the kick stays small
+csmid SMID VSS cap_cmim w=3.65u l=3.65u $ equal to the vrep side
+cwsrep SREP VSS 0.5f $ wire estimate
+cwsmid SMID VSS 0.5f $ wire estimate
+
+* bias comparator clock
+* this inverter and every pmos of the comparator and its latch have their n-well at VSS,
+* so they decide before VB has settled
+xck PUMP_PRE CKB VDD VSS VSS core_inv
+cwck CKB VSS 1f $ wire estimate
+
+* bias comparator
+xpt T CKB VDD VSS sg13_lv_pmos w=2u l=0.5u $ tail, twice the pair current for a decision within 2 us at ss_cold
+xpin1 P1 SMID T VSS sg13_lv_pmos w=2u l=1u $ 2 um2 gate for about 3 mV offset sigma
+xpin2 P2 SREP T VSS sg13_lv_pmos w=2u l=1u $ matched to xpin1
+xplat1 O1 O2 P1 VSS sg13_lv_pmos w=1u l=0.5u $ latch, half the pair so the pair sets the decision
+xplat2 O2 O1 P2 VSS sg13_lv_pmos w=1u l=0.5u $ matched to xplat1
+xnlat1 O1 O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ latch, unit nmos
+xnlat2 O2 O1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ matched to xnlat1
+xnr1 O1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset, a whole low phase to discharge
+xnr2 O2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset
+xnr3 P1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset of the internal node, no memory between compares
+xnr4 P2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset
+cwo1 O1 VSS 0.5f $ wire estimate
+cwo2 O2 VSS 0.5f $ wire estimate
+
+* decision latch
+* O1 sets HIGH and O2 clears it; both are low in reset, so HIGH holds through the falling edge
+xpq1 QA O2 VDD VSS sg13_lv_pmos w=2u l=0.5u $ series pair, twice the unit for the stack
+xpq2 HIGH QB QA VSS sg13_lv_pmos w=2u l=0.5u $ series pair
+xnq1 HIGH O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
+xnq2 HIGH QB VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
+xpqb1 QC O1 VDD VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the HIGH side
+xpqb2 QB HIGH QC VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the HIGH side
+xnqb1 QB O1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the HIGH side
+xnqb2 QB HIGH VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the HIGH side
+cwhigh HIGH VSS 1f $ wire estimate
+
+* fine pump pair
+xnpfu FU PUMP_PRE VDD VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VDD, small for little injection
+xnsfu FU PUMP_UP_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share, same size as the precharge
+cfu FU VSS cap_cmim w=1.83u l=1.83u $ 5 fF, 1/400 of VB
+xnpfd FD PUMP_PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VSS
+xnsfd FD PUMP_DOWN_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share
+cfd FD VSS cap_cmim w=1.83u l=1.83u $ 5 fF, matched to cfu
+
+* coarse pump pair
+xnpcu CU PUMP_PRE VDD VSS sg13_lv_nmos w=0.5u l=0.13u $ precharge, 80 fF within a few ns
+xnscu CU PUMP_UP_COARSE VB VSS sg13_lv_nmos w=0.5u l=0.13u $ share
+ccu CU VSS cap_cmim w=7.3u l=7.3u $ 80 fF, 1/25 of VB
+xnpcd CD PUMP_PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ precharge to VSS
+xnscd CD PUMP_DOWN_COARSE VB VSS sg13_lv_nmos w=0.5u l=0.13u $ share
+ccd CD VSS cap_cmim w=7.3u l=7.3u $ 80 fF, matched to ccu
+
+* vb decoupling
+cvb VB VSS cap_cmim w=34.6u l=34.6u $ 1.8 pF, the n-wells on VB bring CB to about 2 pF
+cwvb VB VSS 5f $ wire estimate
+
+.ends bias_gen

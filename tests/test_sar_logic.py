@@ -1,0 +1,78 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "rtl" / "tb_sar_logic.sv"
+RTL = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "clock_gate.sv"]
+NETLIST = ROOT / "build" / "logic" / "sar_logic.v"
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+
+
+def compile_bench(directory, sources, *options):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed")
+    for source in sources:
+        if not source.is_file():
+            pytest.fail(f"{source} is missing; the gate-level run needs make logic first")
+    image = directory / "tb_sar_logic.vvp"
+    subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), str(BENCH), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    return image
+
+
+def run(image, *arguments):
+    result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return result, figures
+
+
+def passes(result, figures):
+    return (result.returncode == 0 and figures.get("result") == "PASS"
+            and figures.get("errors") == "0" and figures.get("unknown_outputs") == "0")
+
+
+@pytest.fixture(scope="module")
+def rtl_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("sar_rtl"), RTL)
+
+
+def test_rtl_converts_every_input(rtl_bench):
+    result, figures = run(rtl_bench)
+    assert passes(result, figures), result.stdout + result.stderr
+    assert int(figures["frames_checked"]) >= 21
+
+
+@pytest.mark.parametrize("offset", [1, -1])
+def test_bench_fails_on_a_wrong_code(rtl_bench, offset):
+    result, figures = run(rtl_bench, f"+expect_offset={offset}")
+    assert figures.get("result") == "FAIL", result.stdout
+    assert int(figures["errors"]) > 0
+
+
+def test_bench_fails_on_an_inverted_decision(tmp_path):
+    source = (ROOT / "rtl" / "sar_logic.sv").read_text()
+    broken = source.replace("assign decision = CMP_P;", "assign decision = CMP_N;")
+    assert broken != source
+    mutant = tmp_path / "sar_logic.sv"
+    mutant.write_text(broken)
+    image = compile_bench(tmp_path, [mutant, RTL[1]])
+    result, figures = run(image)
+    assert figures.get("result") == "FAIL", result.stdout
+
+
+def test_gate_netlist_converts_every_input(tmp_path):
+    # the kit's timing checks use specify constructs that iverilog rejects, so they are left out
+    sources = [NETLIST, KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
+    image = compile_bench(tmp_path, sources, "-gno-specify")
+    result, figures = run(image)
+    assert passes(result, figures), result.stdout + result.stderr
+    assert int(figures["frames_checked"]) >= 21
