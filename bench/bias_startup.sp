@@ -1,7 +1,7 @@
 bias_startup: core and bias_ctrl from a 100 us core supply ramp
 .include spice/core.spice
 
-.param tstop=0.3m
+.param tstop=3m
 
 * supplies
 vcore vdd_source 0 pwl(0 0 100u {vdd})

@@ -13,33 +13,51 @@ module bias_ctrl (
     output logic GEAR
 );
 
+    // frame counter
+    // a ripple counter on falling edges; its decode may pass through other states just after a
+    // falling edge, while every switch that it gates is open
+    logic [3:0] frame;
+    logic [3:0] frame_n;
+
+    assign frame_n = ~frame;
+
+    always_ff @(negedge CLK or negedge RST_N)
+        if (!RST_N) frame[0] <= 1'b0;
+        else        frame[0] <= frame_n[0];
+
+    for (genvar k = 1; k <= 3; k++) begin : ripple
+        always_ff @(posedge frame_n[k - 1] or negedge RST_N)
+            if (!RST_N) frame[k] <= 1'b0;
+            else        frame[k] <= frame_n[k];
+    end
+
     // late phase
-    // late_low follows the low phase of CLK one flip-flop delay late at both edges. Every
+    // late_low follows the low phase of CLK one storage delay late at both edges: frame[0]
+    // toggles after each falling edge, and rise_phase copies it after each rising edge. Every
     // switch closes on the late copy and opens on CLK itself, so the precharge and share
     // switches never overlap.
     logic rise_phase;
-    logic fall_phase;
     logic late_low;
 
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) rise_phase <= 1'b0;
-        else        rise_phase <= fall_phase;
+    always_latch
+        if (!RST_N)   rise_phase = 1'b0;
+        else if (CLK) rise_phase = frame[0];
 
-    always_ff @(negedge CLK or negedge RST_N)
-        if (!RST_N) fall_phase <= 1'b0;
-        else        fall_phase <= ~rise_phase;
-
-    assign late_low = rise_phase ^ fall_phase;
+    assign late_low = rise_phase ^ frame[0];
 
     // decision and gear
-    // step_down resets low because the bulk starts at VSS and must first rise.
+    // step_down resets low because the bulk starts at VSS and must first rise. agree counts the
+    // agreeing decisions since the last reversal in a 5-bit shift register with feedback, in which
+    // each stage takes the inverse of the one before. It restarts at 0 on a reversal and runs
+    // through 31 states; AGREE_LAST is its state after 30 steps, so the next agreeing decision is
+    // the 31st. Past that it may wrap, since GEAR then holds until the next reversal.
+    localparam logic [4:0] AGREE_LAST = 5'b01111;
+
     logic       step_down;
     logic [4:0] agree;
     logic       reversal;
-    logic [4:0] agree_next;
 
-    assign reversal   = HIGH == step_down;
-    assign agree_next = reversal ? 5'd0 : (agree == 5'd31 ? 5'd31 : agree + 5'd1);
+    assign reversal = HIGH == step_down;
 
     always_ff @(negedge CLK or negedge RST_N)
         if (!RST_N) begin
@@ -48,23 +66,18 @@ module bias_ctrl (
             GEAR      <= 1'b1;
         end else begin
             step_down <= ~HIGH;
-            agree     <= agree_next;
-            GEAR      <= ~reversal & (GEAR | agree_next == 5'd31);
+            agree     <= reversal ? 5'd0 : {~agree[3:0], agree[4] ~^ agree[2]};
+            GEAR      <= ~reversal & (GEAR | agree == AGREE_LAST);
         end
-
-    // frame counter
-    logic [3:0] frame;
-
-    always_ff @(negedge CLK or negedge RST_N)
-        if (!RST_N) frame <= 4'd0;
-        else        frame <= frame + 4'd1;
 
     // switch controls
     logic high_phase;
     logic low_phase;
+    logic frame_start;
 
-    assign high_phase = CLK & ~late_low;
-    assign low_phase  = ~CLK & late_low;
+    assign high_phase  = CLK & ~late_low;
+    assign low_phase   = ~CLK & late_low;
+    assign frame_start = frame == 4'd0;
 
     assign PUMP_PRE         = high_phase;
     assign PAIR_TRACK       = low_phase;
@@ -72,7 +85,7 @@ module bias_ctrl (
     assign PUMP_DOWN_FINE   = low_phase & step_down & ~GEAR;
     assign PUMP_UP_COARSE   = low_phase & ~step_down & GEAR;
     assign PUMP_DOWN_COARSE = low_phase & step_down & GEAR;
-    assign MID_TRACK        = high_phase & frame == 4'd0;
-    assign DIV_EN           = (CLK | ~late_low) & frame == 4'd0;
+    assign MID_TRACK        = high_phase & frame_start;
+    assign DIV_EN           = ~low_phase & frame_start;
 
 endmodule

@@ -12,105 +12,94 @@ module sar_logic (
 );
 
     // frame counter
-    // the counter resets to the idle clock, so the first rising edge after reset starts clock 0
+    // count_low is open while CLK is low and takes the next clock, count_high is open while CLK
+    // is high and copies it. Both hold the clock number plus one, so that reset (0) is the idle
+    // clock 15 and the first rising edge after reset starts clock 0.
+    logic [3:0] count_low;
+    logic [3:0] count_high;
+
+    always_latch
+        if (!RST_N)    count_low = 4'd0;
+        else if (!CLK) count_low = count_high + 4'd1;
+
+    always_latch
+        if (!RST_N)   count_high = 4'd0;
+        else if (CLK) count_high = count_low;
+
+    // the clock whose high phase is running or comes next; it changes only at falling edges
     logic [3:0] clock_index;
-    logic [3:0] clock_next;
 
-    assign clock_next = clock_index + 4'd1;
+    assign clock_index = count_low - 4'd1;
 
+    // sequence
     always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
-            clock_index <= 4'd15;
-            SAMPLE      <= 1'b1;
-            DONE        <= 1'b0;
-        end else begin
-            clock_index <= clock_next;
-            SAMPLE      <= clock_next <= 4'd3;
-            DONE        <= clock_next == 4'd14;
-        end
+        if (!RST_N) SAMPLE <= 1'b1;
+        else        SAMPLE <= clock_index <= 4'd3;
 
-    // comparator clock
-    // the enable is taken one clock ahead, while CLK is low, for the clock that it lets through
+    always_latch
+        if (!RST_N)   DONE = 1'b0;
+        else if (CLK) DONE = clock_index == 4'd14;
+
     clock_gate compare_gate (
-        .CLK  (CLK),
-        .RST_N(RST_N),
-        .EN   (clock_index >= 4'd3 && clock_index <= 4'd12),
-        .GCLK (CK_CMP)
-    );
-
-    // register clocks
-    // the upper bits are clocked only on their own decisions and the clear at clock 14, the lower
-    // bits likewise, so each half of the register sees 6 of the 16 falling edges
-    logic upper_clock;
-    logic lower_clock;
-    logic output_clock;
-
-    clock_gate_fall upper_gate (
-        .CLK  (CLK),
-        .RST_N(RST_N),
-        .EN   ((clock_index >= 4'd4 && clock_index <= 4'd8) || clock_index == 4'd14),
-        .GCLK (upper_clock)
-    );
-
-    clock_gate_fall lower_gate (
-        .CLK  (CLK),
-        .RST_N(RST_N),
-        .EN   ((clock_index >= 4'd9 && clock_index <= 4'd13) || clock_index == 4'd14),
-        .GCLK (lower_clock)
-    );
-
-    clock_gate output_gate (
-        .CLK  (CLK),
-        .RST_N(RST_N),
-        .EN   (clock_index == 4'd13),
-        .GCLK (output_clock)
+        .CLK (CLK),
+        .EN  (clock_index >= 4'd4 && clock_index <= 4'd13),
+        .GCLK(CK_CMP)
     );
 
     // decisions
-    // a decision is CMP_P alone, so an unresolved compare with both outputs low is a 0
-    logic decision;
-    logic last_bit;
+    // decisions[j] is DOUT[j], taken in clock 13 - j by a latch open for that clock's high phase.
+    // A decision is CMP_P alone, so an unresolved compare with both outputs low is a 0. The
+    // latches are reset because the DAC lines may glitch at a falling edge before the first frame
+    // has written them, and a glitch must not show an unknown bit.
+    logic       decision;
+    logic [9:0] decisions;
 
     assign decision = CMP_P;
 
-    always_ff @(negedge upper_clock or negedge RST_N)
-        if (!RST_N) begin
-            DAC_P[8:4] <= 5'd0;
-            DAC_N[8:4] <= 5'd0;
-        end else if (clock_index == 4'd14) begin
-            DAC_P[8:4] <= 5'd0;
-            DAC_N[8:4] <= 5'd0;
-        end else begin
-            for (int k = 4; k <= 8; k++)
-                if (clock_index == 4'd12 - k[3:0]) begin
-                    DAC_P[k] <= decision;
-                    DAC_N[k] <= ~decision;
-                end
-        end
+    for (genvar j = 0; j <= 9; j++) begin : store
+        localparam logic [3:0] CLOCK = 4'(13 - j);
 
-    always_ff @(negedge lower_clock or negedge RST_N)
-        if (!RST_N) begin
-            DAC_P[3:0] <= 4'd0;
-            DAC_N[3:0] <= 4'd0;
-            last_bit   <= 1'b0;
-        end else if (clock_index == 4'd14) begin
-            DAC_P[3:0] <= 4'd0;
-            DAC_N[3:0] <= 4'd0;
-            last_bit   <= 1'b0;
-        end else if (clock_index == 4'd13) begin
-            last_bit <= decision;
-        end else begin
-            for (int k = 0; k <= 3; k++)
-                if (clock_index == 4'd12 - k[3:0]) begin
-                    DAC_P[k] <= decision;
-                    DAC_N[k] <= ~decision;
-                end
-        end
+        logic capture;
+
+        clock_gate capture_gate (
+            .CLK (CLK),
+            .EN  (clock_index == CLOCK),
+            .GCLK(capture)
+        );
+
+        always_latch
+            if (!RST_N)       decisions[j] = 1'b0;
+            else if (capture) decisions[j] = decision;
+    end
+
+    // DAC lines
+    // a bit drives its plates from the falling edge that ends its decision to the falling edge
+    // that ends clock 14. Its decision latch is open only while the bit is still masked, and
+    // clock_index changes only at falling edges, so a DAC line can glitch only at a falling edge
+    // of CLK, where the DAC is meant to change and the comparator is in reset.
+    for (genvar k = 0; k <= 8; k++) begin : drive
+        localparam logic [3:0] FIRST = 4'(13 - k);
+
+        logic decided;
+
+        assign decided  = clock_index >= FIRST && clock_index <= 4'd14;
+        assign DAC_P[k] = decided & decisions[k + 1];
+        assign DAC_N[k] = decided & ~decisions[k + 1];
+    end
 
     // output word
-    // DAC_P holds the first nine decisions, MSB first, until the clear at the end of clock 14
-    always_ff @(posedge output_clock or negedge RST_N)
-        if (!RST_N) DOUT <= 10'd0;
-        else        DOUT <= {DAC_P, last_bit};
+    // the latches are open for the high phase of clock 14, after the last decision, and hold
+    // the word until the next clock 14
+    logic output_clock;
+
+    clock_gate output_gate (
+        .CLK (CLK),
+        .EN  (clock_index == 4'd14),
+        .GCLK(output_clock)
+    );
+
+    always_latch
+        if (!RST_N)             DOUT = 10'd0;
+        else if (output_clock) DOUT = decisions;
 
 endmodule

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -8,6 +9,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "tb_bias_ctrl.sv", ROOT / "rtl" / "bias_ctrl.sv"]
+NETLIST = ROOT / "build" / "logic" / "bias_ctrl.v"
+SPICE_NETLIST = ROOT / "build" / "logic" / "bias_ctrl.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+DEVICE_BUDGET = 560
 
 # step ratio of the coarse pump, 80 fF into 2 pF
 COARSE_RATIO = 80.0 / 2080.0
@@ -80,3 +85,52 @@ def test_missing_or_garbled_argument_fails(bench, arguments):
     result, figures = run(bench, *arguments)
     assert result.returncode != 0
     assert "result" not in figures
+
+
+def test_gate_netlist_settles(tmp_path):
+    # the kit's timing checks use specify constructs that iverilog rejects, so they are left out
+    sources = [SOURCES[0], NETLIST, KIT / "verilog" / "sg13g2_stdcell.v", KIT / "verilog" / "sg13g2_udp.v"]
+    for source in sources:
+        if not source.is_file():
+            pytest.fail(f"{source} is missing; the gate-level run needs make logic first")
+    image = tmp_path / "tb_bias_ctrl_gates.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(image), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    for gain, vb0 in ((2, 0.1), (5, 0.9)):
+        result, figures = run(image, f"+gain={gain}", f"+vb0={vb0}", "+clocks=600", "+band=0.03")
+        assert passes(result, figures), result.stdout + result.stderr
+        assert int(figures["overlaps"]) == 0
+        assert int(figures["uncharged_shares"]) == 0
+        assert int(figures["unknown_outputs"]) == 0
+
+
+def kit_devices():
+    counts = {}
+    cell = None
+    with open(KIT / "spice" / "sg13g2_stdcell.spice") as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            word = fields[0].lower()
+            if word == ".subckt":
+                cell = fields[1]
+                counts[cell] = 0
+            elif word.startswith(".ends"):
+                cell = None
+            elif cell and word[0] in "xm":
+                counts[cell] += 1
+    return counts
+
+
+def test_gate_netlist_size():
+    if not SPICE_NETLIST.is_file():
+        pytest.fail(f"{SPICE_NETLIST} is missing; make logic first")
+    devices = kit_devices()
+    total = 0
+    for line in SPICE_NETLIST.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            assert fields[-1] in devices, line
+            total += devices[fields[-1]]
+    assert 0 < total < DEVICE_BUDGET

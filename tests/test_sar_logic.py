@@ -10,7 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "rtl" / "tb_sar_logic.sv"
 RTL = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "clock_gate.sv"]
 NETLIST = ROOT / "build" / "logic" / "sar_logic.v"
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+SPICE_NETLIST = ROOT / "build" / "logic" / "sar_logic.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT_VERILOG = KIT / "verilog"
+DEVICE_BUDGET = 1000
 
 
 def compile_bench(directory, sources, *options):
@@ -76,3 +79,35 @@ def test_gate_netlist_converts_every_input(tmp_path):
     result, figures = run(image)
     assert passes(result, figures), result.stdout + result.stderr
     assert int(figures["frames_checked"]) >= 21
+
+
+def kit_devices():
+    counts = {}
+    cell = None
+    with open(KIT / "spice" / "sg13g2_stdcell.spice") as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            word = fields[0].lower()
+            if word == ".subckt":
+                cell = fields[1]
+                counts[cell] = 0
+            elif word.startswith(".ends"):
+                cell = None
+            elif cell and word[0] in "xm":
+                counts[cell] += 1
+    return counts
+
+
+def test_gate_netlist_size():
+    if not SPICE_NETLIST.is_file():
+        pytest.fail(f"{SPICE_NETLIST} is missing; make logic first")
+    devices = kit_devices()
+    total = 0
+    for line in SPICE_NETLIST.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            assert fields[-1] in devices, line
+            total += devices[fields[-1]]
+    assert 0 < total < DEVICE_BUDGET

@@ -1,0 +1,49 @@
+whole converter on transistors, one frame at one dc input
+
+xadc vinp vinn clk rst_n dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 done vdd vddl 0 sar_adc
+
+* rails and loads
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+xload9 dout_9_b dout_9 vddl 0 sg13g2_inv_1
+xload8 dout_8_b dout_8 vddl 0 sg13g2_inv_1
+xload7 dout_7_b dout_7 vddl 0 sg13g2_inv_1
+xload6 dout_6_b dout_6 vddl 0 sg13g2_inv_1
+xload5 dout_5_b dout_5 vddl 0 sg13g2_inv_1
+xload4 dout_4_b dout_4 vddl 0 sg13g2_inv_1
+xload3 dout_3_b dout_3 vddl 0 sg13g2_inv_1
+xload2 dout_2_b dout_2 vddl 0 sg13g2_inv_1
+xload1 dout_1_b dout_1 vddl 0 sg13g2_inv_1
+xload0 dout_0_b dout_0 vddl 0 sg13g2_inv_1
+xloaddone done_b done vddl 0 sg13g2_inv_1
+
+* clock and reset, 80 kHz, 100 ps edges from an on-chip clock buffer
+vclk clks 0 pulse(0 {vddl} 5u 100p 100p 6.2499u 12.5u)
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 10u 0 10.01u {vddl})
+rrst rsts rst_n 1k
+crst rst_n 0 10f
+
+* input at the centre of the code, through the source impedance and pad load
+.param h={vdd/1024}
+vinps inps 0 {vdd/2+(code-511.5)*h}
+vinns inns 0 {vdd/2-(code-511.5)*h}
+rinp inps vinp 10k
+rinn inns vinn 10k
+cinp vinp 0 1p
+cinn vinn 0 1p
+
+* the bias loop starts near its balance point; only bias_startup shows start-up
+.ic v(xadc.vb)={vdd/2}
+
+.save v(vdd) v(vddl) v(clks) i(vdd) i(vddl) i(vclk) v(done)
+.save v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+.save v(xadc.sample) v(xadc.ck_cmp) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.vrep) v(xadc.vb)
+
+.tran 50n 232u 0 0.5u
+.control
+set filetype=binary
+run
+write frame.raw
+.endc
+.end
