@@ -10,7 +10,7 @@ LOGIC := sar_logic bias_ctrl
 sar_logic_SOURCES := rtl/sar_logic.sv $(wildcard rtl/clock_gate.sv)
 bias_ctrl_SOURCES := rtl/bias_ctrl.sv
 
-.PHONY: all logic test signoff adc clean
+.PHONY: all logic test signoff adc check clean dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop block-runs
 .SECONDARY:
 
 all: logic
@@ -35,7 +35,7 @@ build/logic/%.spice: build/logic/%.json flow/spice_netlist.py
 
 # whole converter at tt, printing its codes and figures
 adc: logic
-	signoff sim signoff/adc.toml dc_sweep --corner tt
+	signoff sim signoff/adc.toml dc_sweep --corner tt --samples 0
 
 test: logic
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +47,26 @@ check: test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/adc.toml
+
+# block runs outside the sign-off, results recorded in doc/block_runs.md
+CORNERS := tt ss_cold ff_hot
+
+dac-step:
+	for corner in $(CORNERS); do signoff sim bench/dac.toml dac_step --corner $$corner; done
+
+hold-droop:
+	signoff sim bench/dac.toml hold_droop --corner ff_hot
+
+comparator-timing:
+	signoff sim bench/comparator.toml comparator_timing --corner ss_cold
+
+replica-balance:
+	for corner in $(CORNERS); do signoff sim bench/bias.toml replica_balance --corner $$corner; done
+
+bias-ctrl-loop: logic
+	$(PYTHON) -m pytest -q tests/test_bias_ctrl.py
+
+block-runs: dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop
 
 clean:
 	rm -rf build

@@ -66,7 +66,7 @@ def simulate(code, folder):
         with open(folder / f"run{attempt}.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", "frame.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         text = (folder / f"run{attempt}.log").read_text(errors="replace")
-        stopped = re.search(r"Timestep too small[^\n]*", text)
+        stopped = re.search(r"[Tt]imestep too small[^\n]*", text)
         if result.returncode == 0 and not stopped and raw.exists():
             return read_raw(raw), attempt, notes
         notes.append(stopped.group(0) if stopped else f"ngspice exit {result.returncode}")
@@ -125,8 +125,14 @@ def main():
         waves, attempt, notes = simulate(int(code), run / f"code_{int(code):04d}")
         return frame_figures(waves, vdd, vddl), attempt, notes
 
+    # a frame that fails with every option set leaves the sweep without figures, so stop there
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, codes))
+        futures = [pool.submit(one, code) for code in codes]
+        try:
+            results = [future.result() for future in futures]
+        except Exception:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
 
     frames = [figures for figures, _, _ in results]
     for code, (_, attempt, notes) in zip(codes, results):
