@@ -1,7 +1,12 @@
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import wrdata  # noqa: E402
 
 COLUMNS = ["topp", "topn", "inp", "inn", "vdd", "bp8", "bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0"]
 FRAME_START = 10e-9
@@ -20,20 +25,10 @@ def fail(message):
 
 
 def load(path):
-    if not os.path.isfile(path):
-        fail(f"{path} is missing")
     try:
-        data = np.loadtxt(path)
+        return wrdata.load(path, COLUMNS, END)
     except ValueError as error:
-        fail(f"{path} cannot be read: {error}")
-    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100:
-        fail(f"{path} has shape {data.shape}, expected {2 * len(COLUMNS)} columns")
-    if not np.all(np.isfinite(data)):
-        fail(f"{path} holds a value that is not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0) or time[-1] < END * 0.999:
-        fail(f"{path} does not cover the run up to {END * 1e6:g} us")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+        fail(str(error))
 
 
 def main():

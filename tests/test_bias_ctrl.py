@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -7,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from kit_cells import KIT, netlist_devices
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "tb_bias_ctrl.sv", ROOT / "rtl" / "bias_ctrl.sv"]
 NETLIST = ROOT / "build" / "logic" / "bias_ctrl.v"
 SPICE_NETLIST = ROOT / "build" / "logic" / "bias_ctrl.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 DEVICE_BUDGET = 560
 
 # step ratio of the coarse pump, 80 fF into 2 pF
@@ -104,33 +104,7 @@ def test_gate_netlist_settles(tmp_path):
         assert int(figures["unknown_outputs"]) == 0
 
 
-def kit_devices():
-    counts = {}
-    cell = None
-    with open(KIT / "spice" / "sg13g2_stdcell.spice") as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            word = fields[0].lower()
-            if word == ".subckt":
-                cell = fields[1]
-                counts[cell] = 0
-            elif word.startswith(".ends"):
-                cell = None
-            elif cell and word[0] in "xm":
-                counts[cell] += 1
-    return counts
-
-
 def test_gate_netlist_size():
     if not SPICE_NETLIST.is_file():
         pytest.fail(f"{SPICE_NETLIST} is missing; make logic first")
-    devices = kit_devices()
-    total = 0
-    for line in SPICE_NETLIST.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x"):
-            assert fields[-1] in devices, line
-            total += devices[fields[-1]]
-    assert 0 < total < DEVICE_BUDGET
+    assert 0 < netlist_devices(SPICE_NETLIST) < DEVICE_BUDGET
