@@ -12,8 +12,8 @@ rlogic vddl_source vddl 10
 clogic vddl 0 10n
 
 * clock and reset
-vclk clk_source 0 pulse(0 {vddl} 6.25u 5n 5n 6.245u 12.5u)
-rclk clk_source clk 1k
+vclk clk_source 0 pulse(0 {vddl} 6.25u 100p 100p 6.2499u 12.5u)
+rclk clk_source clk 100
 vreset reset_source 0 pwl(0 0 5u 0 5.01u {vddl})
 rreset reset_source rst_n 1k
 

@@ -12,9 +12,11 @@ module sar_logic (
 );
 
     // frame counter
-    // count_low is open while CLK is low and takes the next clock, count_high is open while CLK
-    // is high and copies it. Both hold the clock number plus one, so that reset (0) is the idle
-    // clock 15 and the first rising edge after reset starts clock 0.
+    // count_low is open while CLK is low and takes the next clock, count_high copies it at the
+    // rising edge. Both hold the clock number plus one, so that reset (0) is the idle clock 15 and
+    // the first rising edge after reset starts clock 0. count_high is a flip-flop, not a latch:
+    // with two latches in a loop, both are open for a moment at each edge, and the counter then
+    // runs through its adder until the edge has passed.
     logic [3:0] count_low;
     logic [3:0] count_high;
 
@@ -22,9 +24,9 @@ module sar_logic (
         if (!RST_N)    count_low = 4'd0;
         else if (!CLK) count_low = count_high + 4'd1;
 
-    always_latch
-        if (!RST_N)   count_high = 4'd0;
-        else if (CLK) count_high = count_low;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) count_high <= 4'd0;
+        else        count_high <= count_low;
 
     // the clock whose high phase is running or comes next; it changes only at falling edges
     logic [3:0] clock_index;

@@ -43,7 +43,7 @@ Figures come from the sign-off run of `make check` on the schematic netlists (sp
 | power_typical | 150 nW | not measured | dc_sweep, tt, schematic: as above |
 | replica_centre | 8% of VDD | not measured | bias_startup, all corners with 6 mismatch samples, schematic: ngspice stops during the supply ramp |
 | bias_settle | 2 ms | not measured | bias_startup, as above |
-| comparator_noise | 170 uV | NOISE_FIGURES | comparator_noise, .noise estimate, schematic |
+| comparator_noise | 170 uV | 150.6 uV (tt), 156.7 uV (ss_cold), 124.1 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | 0, 0, 0 ns, 0 ns, 0 | not built | |
 
