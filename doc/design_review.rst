@@ -16,7 +16,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - A bias loop whose decision shows two clocks late and that stays in coarse gear while four decisions agree overshoots by more than four fine steps can undo, so it cycles with a 12-clock period and the replica swings 10 to 30% of VDD.
      - blocks replica_centre, bias_settle
      - Both pump pairs are precharged on every clock and the decision picks one, so the latency is one clock. Coarse gear runs from reset until the first reversal and again only after 32 agreeing decisions. Fine step 1/400.
-     - make bias-ctrl-loop: the Icarus loop settles within 58 clocks and stays within 1.12% of VDD at gains 2 and 5 and VB0 of 0.1, 0.5 and 0.9 VDD, with no coarse step out of rule. bias_startup is not measured yet: ngspice stops during the supply ramp.
+     - make bias-ctrl-loop: the Icarus loop settles within 58 clocks and stays within 1.12% of VDD at gains 2 and 5 and VB0 of 0.1, 0.5 and 0.9 VDD, with no coarse step out of rule. bias_startup is not measured yet: ngspice stops before the end of the run.
    * - R2
      - At a balance point of 0.1 VDD at ff_hot the forward-biased p+ junctions on VB draw about 40 pA/um², more than the fine pump delivers, so VB sits above its balance point.
      - blocks replica_centre at ff_hot
@@ -61,12 +61,12 @@ The plan was read against the specification by reviewers who had no part in it. 
      - A bias bench that carries the whole logic takes 10 to 15 minutes a run, and with 18 mismatch runs and the planted fault's reruns CI would need about 100 minutes.
      - misses the CI time aim
      - bias_ctrl is its own netlist, so bias_startup simulates the core, bias_ctrl and one shifter only.
-     - make bias-ctrl-loop: the Icarus loop settles within 58 clocks and stays within 1.12% of VDD at gains 2 and 5 and VB0 of 0.1, 0.5 and 0.9 VDD, with no coarse step out of rule. bias_startup is not measured yet: ngspice stops during the supply ramp.0
+     - make bias-ctrl-loop: the Icarus loop settles within 58 clocks and stays within 1.12% of VDD at gains 2 and 5 and VB0 of 0.1, 0.5 and 0.9 VDD, with no coarse step out of rule. bias_startup is not measured yet: ngspice stops before the end of the run.0
    * - R11
      - A flip-flop of sg13g2_stdcell takes 2.9 nW at 80 kHz, so the logic's switching power is about twice the first budget.
      - costs margin, stretch row out of reach
      - Switching re-budgeted from the Liberty (total 92 nW), SAR register clock-gated outside convert.
-     - make bias-ctrl-loop: the Icarus loop settles within 58 clocks and stays within 1.12% of VDD at gains 2 and 5 and VB0 of 0.1, 0.5 and 0.9 VDD, with no coarse step out of rule. bias_startup is not measured yet: ngspice stops during the supply ramp.1
+     - make bias-ctrl-loop: the Icarus loop settles within 58 clocks and stays within 1.12% of VDD at gains 2 and 5 and VB0 of 0.1, 0.5 and 0.9 VDD, with no coarse step out of rule. bias_startup is not measured yet: ngspice stops before the end of the run.1
    * - S1
      - Every corner moves both rails together, and no crossing separates them or takes skewed devices to 0.30 V. At ss, 0 C, 0.30 V with VDDL at 1.32 V the shifters must swing further on the same drive, and at sf or fs with 0.30 V the balance point may leave the range VSS to VDD.
      - may miss dc_decided or replica_centre at allowed conditions

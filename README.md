@@ -41,7 +41,7 @@ Figures come from the sign-off run of `make check` on the schematic netlists (sp
 | dc_monotonic | 0 steps | not measured | dc_sweep, all corners, schematic: as above |
 | dc_decided | 100% | not measured | dc_sweep, all corners, schematic: as above |
 | power_typical | 150 nW | not measured | dc_sweep, tt, schematic: as above |
-| replica_centre | 8% of VDD | not measured | bias_startup, all corners with 6 mismatch samples, schematic: ngspice stops during the supply ramp |
+| replica_centre | 8% of VDD | not measured | bias_startup, all corners with 6 mismatch samples, schematic: ngspice stops before the end of the run (at tt after 719 us, with the loop still settling) |
 | bias_settle | 2 ms | not measured | bias_startup, as above |
 | comparator_noise | 170 uV | 150.6 uV (tt), 156.7 uV (ss_cold), 124.1 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
