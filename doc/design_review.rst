@@ -21,7 +21,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - At a balance point of 0.1 VDD at ff_hot the forward-biased p+ junctions on VB draw about 40 pA/um², more than the fine pump delivers, so VB sits above its balance point.
      - blocks replica_centre at ff_hot
      - The unit inverter's PMOS is 12 times the NMOS width, which puts the balance point at 0.55 VDD (tt), 0.72 VDD (ss_cold) and 0.70 VDD (ff_hot). DAC-driver PMOS bulks sit at VDD.
-     - make replica-balance: VB0 is 0.55 VDD (tt), 0.72 VDD (ss_cold) and 0.70 VDD (ff_hot). The VB load-current run at ff_hot has no bench yet. The comparator alone puts about 150 um² of p+ on VB, which the plan's 20 um² assumed at 0.4 VDD; at 0.70 VDD its forward current is estimated at 0.6 pA.
+     - make replica-balance: VB0 is 0.55 VDD (tt), 0.72 VDD (ss_cold) and 0.70 VDD (ff_hot). The VB load-current run at ff_hot has no bench yet. The comparator alone puts about 150 um² of p+ on VB, against the 20 um² that the pump rule allows at 0.4 VDD; at 0.70 VDD its forward current is estimated at 0.6 pA.
    * - R3
      - The DAC range of (511/512)/(1+p) of VDD falls below a -0.5 dBFS tone at 6% top-plate parasitic, and a 10 mV offset clips it at 3%.
      - blocks model_sndr

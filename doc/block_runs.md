@@ -39,7 +39,7 @@ Single decisions at ss_cold outside the bench give a first-stage trip 4.6 us aft
 
 ## Replica balance point
 
-`make replica-balance` sweeps VB of one core_inv with its input at VDD/2 (bench/replica_balance.sp) and prints the bulk voltage at which its output sits at VDD/2. The plan's window is 0.4 to 0.85 VDD at every corner. Each run takes under a second.
+`make replica-balance` sweeps VB of one core_inv with its input at VDD/2 (bench/replica_balance.sp) and prints the bulk voltage at which its output sits at VDD/2. The design window is 0.4 to 0.85 VDD at every corner. Each run takes under a second.
 
 | Corner | VB0 (V) | VB0 (of VDD) |
 |---|---|---|

@@ -6,4 +6,4 @@ The first stage is no longer the limit. The latch then needs about 5.5 us to res
 
 The full comparator_timing run at ss_cold stops with "timestep too small" at 197 us, during the VDD/4 decisions, so it gives no figure at that corner (see comparator-timestep-at-ss-cold.md).
 
-The plan's fallback, an AC-coupled input with its common mode reset to VDD, does not remove the problem with monotonic switching. The top-plate common mode falls by about VDD/2 over a conversion (VDD/2 at the MSB, VDD/4 at the second decision, VDD/8 at the third), so an NMOS pair whose inputs start at VDD would reach VGS = VDD/2 at the last decisions, which is the MSB's case moved to the LSB. With the PMOS pair only the MSB sees VSG = VDD/2. Giving the MSB a clock and a half (18.75 us) would cover its 4.6 us first stage and 5.5 us latch at ss_cold; that change of the sequencer is not made, because it changes the frame and the latch still misses at VDD/4.
+The fallback named for this risk, an AC-coupled input with its common mode reset to VDD, does not remove the problem with monotonic switching. The top-plate common mode falls by about VDD/2 over a conversion (VDD/2 at the MSB, VDD/4 at the second decision, VDD/8 at the third), so an NMOS pair whose inputs start at VDD would reach VGS = VDD/2 at the last decisions, which is the MSB's case moved to the LSB. With the PMOS pair only the MSB sees VSG = VDD/2. Giving the MSB a clock and a half (18.75 us) would cover its 4.6 us first stage and 5.5 us latch at ss_cold; that change of the sequencer is not made, because it changes the frame and the latch still misses at VDD/4.
