@@ -77,10 +77,13 @@ def frame_figures(waves, vdd, vddl):
     time = vector(waves, "time")
     logic = vddl / 2
 
-    sample = waveform.crossings(time, vector(waves, "v(xadc.sample)"), logic, rising=True)
-    if len(sample) < 1:
-        raise RawFileError("the frame never started tracking")
-    start = sample[0]
+    # SAMPLE is already high through reset, so the frame is placed by the end of its track phase
+    track_end = waveform.crossings(time, vector(waves, "v(xadc.sample)"), logic, rising=False)
+    if len(track_end) < 1:
+        raise RawFileError("the frame never ended its track phase")
+    start = track_end[0] - 4 * PERIOD
+    if start < time[0]:
+        raise RawFileError("the track phase ends before a whole frame could start")
     stop = start + FRAME
     if stop > time[-1]:
         raise RawFileError("the run ends before its frame")
@@ -119,7 +122,7 @@ def main():
     vddl = float(os.environ["SIGNOFF_VDDL"])
     run = Path(os.environ["SIGNOFF_DIR"])
     codes = transfer.test_codes()
-    workers = int(os.environ.get("DC_SWEEP_WORKERS", max(1, (os.cpu_count() or 3) // 3)))
+    workers = int(os.environ.get("DC_SWEEP_WORKERS", max(1, (os.cpu_count() or 2) // 2)))
 
     def one(code):
         waves, attempt, notes = simulate(int(code), run / f"code_{int(code):04d}")

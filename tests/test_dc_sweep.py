@@ -30,7 +30,7 @@ def frame(code, delay=1e-6, missing=None, core_current=-100e-9):
     done = start + 14 * PERIOD
     waves = {
         "time": time,
-        "v(xadc.sample)": pulses(time, [start], 4 * PERIOD),
+        "v(xadc.sample)": np.where(time < start + 4 * PERIOD, VDDL, 0.0),
         "v(xadc.ck_cmp)": pulses(time, clocks, PERIOD / 2),
         "v(xadc.cmp_p)": pulses(time, [c + delay for c in clocks[::2]], 1e-6),
         "v(xadc.cmp_n)": pulses(time, [c + delay for c in clocks[1::2]], 1e-6),
