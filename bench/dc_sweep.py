@@ -25,6 +25,8 @@ RETRIES = [
     "",
     ".option method=gear reltol=1e-3 chgtol=1e-17",
     ".option method=trap reltol=1e-3 chgtol=1e-12 xmu=0.4",
+    ".option method=gear reltol=2e-3 chgtol=1e-16",
+    ".option method=trap reltol=1e-3",
 ]
 
 SPICEINIT = """set num_threads=1

@@ -17,6 +17,6 @@ More Newton iterations do not move the failure, so it is not a slow convergence 
 
 The logic's own structure matters as much as the options. sar_logic alone on the kit cells (comparator outputs from sources, 100 ps clock edges, tt) stops at 67.5 us, the first comparator clock, with every option set tried, while the same sequencer with a flip-flop frame counter ran 100 us and the first flip-flop version of 130 cells ran 392 us. In the whole converter the flip-flop version reached 192.5 us of its 232 us frame in one run. bias_startup with 100 ps clock edges through 100 ohm ran to 719 us at tt, against 37 us with 5 ns edges through 1 kOhm, and its loop was settling when it stopped (VB 0.187 V against a balance point of 0.193 V, VREP 0.214 V at 700 us).
 
-Because the stop depends on the step sequence, dc_sweep simulates each input as its own frame and repeats a stopped frame with two more option sets (bench/dc_sweep.py). At the first conversion edge all three stop, so the dc rows are not measured. The cost is also high: the logic is about 1,500 MOS against 200 in the analog blocks, and a frame at tt runs at about 30 us of circuit time per CPU minute before it stops.
+Because the stop depends on the step sequence, dc_sweep simulates each input as its own frame and repeats a stopped frame with up to four more option sets (bench/dc_sweep.py). At tt all of them stop at the first conversion edge, so the dc rows are not measured. The cost is also high: the logic is about 1,500 MOS against 200 in the analog blocks, and a frame at tt runs at about 30 us of circuit time per CPU minute before it stops.
 
 The fix is open. The options that remain are a logic that switches fewer devices per edge, a clock edge shape that the model survives, and a kit model release with the convergence fixes of later PSP versions.
