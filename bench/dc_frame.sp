@@ -40,7 +40,7 @@ cinn vinn 0 1p
 .save v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 .save v(xadc.sample) v(xadc.ck_cmp) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.vrep) v(xadc.vb)
 
-.tran 50n 218u 0 0.5u
+.tran 50n 232u 0 0.5u
 .control
 set filetype=binary
 run
