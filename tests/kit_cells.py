@@ -33,3 +33,16 @@ def netlist_devices(netlist):
                 raise AssertionError(f"not a kit cell: {line}")
             total += devices[fields[-1]]
     return total
+
+
+def run_vvp(image, arguments, timeout):
+    import re
+    import subprocess
+
+    result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, timeout=timeout)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return result, figures

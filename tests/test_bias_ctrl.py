@@ -1,12 +1,11 @@
 import math
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from kit_cells import KIT, netlist_devices
+from kit_cells import KIT, netlist_devices, run_vvp
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "tb_bias_ctrl.sv", ROOT / "rtl" / "bias_ctrl.sv"]
@@ -28,13 +27,7 @@ def bench(tmp_path_factory):
 
 
 def run(bench, *arguments):
-    result = subprocess.run(["vvp", "-n", str(bench), *arguments], capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return result, figures
+    return run_vvp(bench, arguments, 120)
 
 
 def passes(result, figures):

@@ -1,11 +1,10 @@
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from kit_cells import KIT, netlist_devices
+from kit_cells import KIT, netlist_devices, run_vvp
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "rtl" / "tb_sar_logic.sv"
@@ -29,13 +28,7 @@ def compile_bench(directory, sources, *options):
 
 
 def run(image, *arguments):
-    result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return result, figures
+    return run_vvp(image, arguments, 300)
 
 
 def passes(result, figures):
