@@ -3,14 +3,17 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
+KIT_VA := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a
+KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+PARTITION := build/partition
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
 LOGIC := sar_logic bias_ctrl
-sar_logic_SOURCES := rtl/sar_logic.sv $(wildcard rtl/clock_gate.sv)
+sar_logic_SOURCES := rtl/sar_logic.sv
 bias_ctrl_SOURCES := rtl/bias_ctrl.sv
 
-.PHONY: all logic test signoff adc check clean dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop block-runs
+.PHONY: all logic test signoff adc check clean partition-model standin dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop block-runs
 .SECONDARY:
 
 all: logic
@@ -43,10 +46,11 @@ test: logic
 signoff: logic
 	signoff run signoff/adc.toml
 
-check: test
+check: test partition-model
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/adc.toml
+	$(PYTHON) bench/standin.py
 
 # block runs outside the sign-off, results recorded in doc/block_runs.md
 CORNERS := tt ss_cold ff_hot
@@ -67,6 +71,30 @@ bias-ctrl-loop: logic
 	$(PYTHON) -m pytest -q tests/test_bias_ctrl.py
 
 block-runs: dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop
+
+# rebuilt partition model
+# The kit's PSP 103.6 source with the gate-channel current's source/drain partition held at its
+# constant form (igc = 1, igcd_h = 0.5), because ngspice cannot converge on the closed form at
+# logic edges. Static currents are unchanged. Only rows that the kit's model cannot run use it.
+partition-model: $(PARTITION)/.spiceinit
+
+$(PARTITION)/psp103.osdi: $(KIT_VA)/psp103/PSP103_module.include
+	rm -rf $(PARTITION)/psp103
+	mkdir -p $(PARTITION)
+	cp -r $(KIT_VA)/psp103 $(PARTITION)/psp103
+	chmod -R u+w $(PARTITION)/psp103
+	sed -i 's/if ((xg_dc <= 0.0) || ((GC2_i == 0.0) \&\& (GC3_i == 0.0))) begin/if (1) begin \/\/ constant partition/' $(PARTITION)/psp103/PSP103_module.include
+	test "$$(grep -c 'if (1) begin // constant partition' $(PARTITION)/psp103/PSP103_module.include)" = 1
+	openvaf-r -D__NGSPICE__ --target_cpu generic -o $@ $(PARTITION)/psp103/psp103.va
+
+$(PARTITION)/.spiceinit: $(PARTITION)/psp103.osdi
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10' \
+	  'osdi $(abspath $(PARTITION))/psp103.osdi' 'osdi $(KIT_OSDI)/psp103_nqs.osdi' \
+	  'osdi $(KIT_OSDI)/r3_cmc.osdi' 'osdi $(KIT_OSDI)/mosvar.osdi' > $@
+
+# rows whose benches carry kit logic cells, on the rebuilt partition model at the lock's corners and samples
+standin: logic partition-model
+	$(PYTHON) bench/standin.py
 
 clean:
 	rm -rf build

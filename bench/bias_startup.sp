@@ -1,7 +1,6 @@
 bias_startup: core and bias_ctrl from a 100 us core supply ramp
-.include spice/core.spice
 
-.param tstop=3m
+.param max_step=200n band=0.08 window=0.6m check_step=0.1m tstop=3m
 
 * supplies
 vcore vdd_source 0 pwl(0 0 100u {vdd})
@@ -36,10 +35,32 @@ xshiftp outp outp_logic vdd vddl 0 vb level_up
 xshiftn outn outn_logic vdd vddl 0 vb level_up
 cgear gear 0 2f
 
+.csparam core={vdd}
+.csparam band={band}
+.csparam window={window}
+.csparam check_step={check_step}
 .csparam tstop={tstop}
+.csparam max_step={max_step}
 .control
-save v(vdd) v(vrep) v(vb) v(vmid) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
-tran 50n $&tstop 0 200n
-write bias_startup.raw v(vdd) v(vrep) v(vb) v(vmid) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
+save v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(high_logic) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
+
+* the run ends once the replica has held its band for the window after its last exit
+let check = 0.3m
+stop when time > $&check
+tran 50n $&tstop 0 $&max_step
+while check < tstop
+  let error = abs(v(vrep) - v(vdd)/2) / (v(vdd) + 1u)
+  let outside = error gt band
+  let last = vecmax(outside * time)
+  let now = time[length(time) - 1]
+  if now - last ge window
+    break
+  end
+  let check = check + check_step
+  delete all
+  stop when time > $&check
+  resume
+end
+write bias_startup.raw v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(high_logic) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
 .endc
 .end

@@ -1,4 +1,4 @@
-whole converter on transistors, one frame at one dc input
+whole converter on transistors, a lead-in frame and then one frame for each dc input
 
 xadc vinp vinn clk rst_n dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 done vdd vddl 0 sar_adc
 
@@ -20,27 +20,32 @@ xloaddone done_b done vddl 0 sg13g2_inv_1
 * clock and reset, 80 kHz, 100 ps edges from an on-chip clock buffer
 vclk clks 0 pulse(0 {vddl} 5u 100p 100p 6.2499u 12.5u)
 rclk clks clk 100
-vrst rsts 0 pwl(0 0 10u 0 10.01u {vddl})
+vrst rsts 0 pwl(0 0 2u 0 2.01u {vddl})
 rrst rsts rst_n 1k
 crst rst_n 0 10f
 
-* input at the centre of the code, through the source impedance and pad load
-.param h={vdd/1024}
-vinps inps 0 {vdd/2+(code-511.5)*h}
-vinns inns 0 {vdd/2-(code-511.5)*h}
+* input at the centre of each frame's code, through the source impedance and pad load
+* the sources vinps and vinns step at the start of each frame and are written by bench/dc_sweep.py
 rinp inps vinp 10k
 rinn inns vinn 10k
 cinp vinp 0 1p
 cinn vinn 0 1p
 
-* the bias loop starts near its balance point; only bias_startup shows start-up
-.ic v(xadc.vb)={vdd/2}
+* the bias loop starts at the balance point found by the sweep; only bias_startup shows start-up
+.ic v(xadc.vb)={vb0} v(xadc.vmid)={vdd/2}
+
+* the held capacitors of the bias loop float at dc, so the operating point at ss_cold converges
+* only with their charge given: the pumps precharged and the sampled pair at VMID
+.ic v(xadc.xcore.xbias.fu)={vdd} v(xadc.xcore.xbias.cu)={vdd} v(xadc.xcore.xbias.fd)=0 v(xadc.xcore.xbias.cd)=0
+.ic v(xadc.xcore.xbias.srep)={vdd/2} v(xadc.xcore.xbias.smid)={vdd/2}
 
 .save v(vdd) v(vddl) v(clks) i(vdd) i(vddl) i(vclk) v(done)
 .save v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
-.save v(xadc.sample) v(xadc.ck_cmp) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.vrep) v(xadc.vb)
+.save v(xadc.sample) v(xadc.ck_cmp) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.vrep) v(xadc.vb) v(clk)
+.save v(xadc.dac_p_8) v(xadc.dac_p_7) v(xadc.dac_p_6) v(xadc.dac_p_5) v(xadc.dac_p_4) v(xadc.dac_p_3) v(xadc.dac_p_2) v(xadc.dac_p_1) v(xadc.dac_p_0)
+.save v(xadc.dac_n_8) v(xadc.dac_n_7) v(xadc.dac_n_6) v(xadc.dac_n_5) v(xadc.dac_n_4) v(xadc.dac_n_3) v(xadc.dac_n_2) v(xadc.dac_n_1) v(xadc.dac_n_0)
 
-.tran 50n 232u 0 0.5u
+.tran 50n {stop} 0 {max_step}
 .control
 set filetype=binary
 run

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,110 +13,200 @@ sys.path.insert(0, str(ROOT))
 
 from measure import transfer, waveform  # noqa: E402
 from measure.rawfile import RawFileError, read_raw, vector  # noqa: E402
+from measure.wrdata import load  # noqa: E402
 
 PERIOD = 12.5e-6
 FRAME = 16 * PERIOD
+FIRST_EDGE = 5e-6
 DECISIONS = 10
 DECK = ROOT / "bench" / "dc_frame.sp"
 
-# ngspice with the kit's PSP devices can stop with "timestep too small" at a logic edge,
-# and whether it does depends on the step sequence, not on the circuit's state. A run that
-# stops is repeated with the next option set; the circuit and its inputs stay the same.
-RETRIES = [
-    "",
-    ".option method=gear reltol=1e-3 chgtol=1e-17",
-    ".option method=trap reltol=1e-3 chgtol=1e-12 xmu=0.4",
-    ".option method=gear reltol=2e-3 chgtol=1e-16",
-    ".option method=trap reltol=1e-3",
-]
+# Reset puts bias_ctrl in coarse gear, so the loop leaves the balance point by one coarse step
+# and walks back in fine steps. Each run therefore starts with a lead-in frame that is not
+# measured, and then converts RUN_FRAMES inputs.
+RUN_FRAMES = 2
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi {kit}/osdi/psp103.osdi
-osdi {kit}/osdi/psp103_nqs.osdi
-osdi {kit}/osdi/r3_cmc.osdi
-osdi {kit}/osdi/mosvar.osdi
+# largest step at which halving it moved no code, compare count or rail power (doc/block_runs.md)
+MAX_STEP = "20n"
+
+REPLICA_LIMIT_PCT = 8.0
+QUIET_LIMIT = 1e-6
+EDGE_GUARD = 100e-9
+VB_TOLERANCE = 1e-3
+LOGIC_OUTPUTS = ["v(xadc.sample)", "v(done)"] + [f"v(dout_{bit})" for bit in range(10)] + \
+    [f"v(xadc.dac_{side}_{bit})" for side in "pn" for bit in range(9)]
+
+BALANCE = """replica balance point
+.include {header}
+.include {netlist}
+xreplica in out vdd 0 vb core_inv
+vdd vdd 0 {{vdd}}
+vin in 0 {{vdd/2}}
+vb vb 0 0
+.csparam top={{vdd}}
+.control
+dc vb 0 $&top 0.5m
+wrdata balance.txt v(out)
+.endc
+.end
 """
 
 
-def deck_text(code, retry):
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+class FrameError(Exception):
+    pass
+
+
+class Runner:
+    """Runs ngspice decks and stops every one of them once any has failed."""
+
+    def __init__(self):
+        self.failed = threading.Event()
+        self.lock = threading.Lock()
+        self.running = set()
+
+    def run(self, deck, folder):
+        if self.failed.is_set():
+            raise FrameError("not started, an earlier run failed")
+        with open(folder / "run.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            with self.lock:
+                self.running.add(process)
+            code = process.wait()
+            with self.lock:
+                self.running.discard(process)
+        text = (folder / "run.log").read_text(errors="replace")
+        if self.failed.is_set():
+            raise FrameError("stopped, an earlier run failed")
+        stopped = re.search(r"[Tt]imestep too small[^\n]*", text)
+        if stopped:
+            raise FrameError(stopped.group(0))
+        if code:
+            raise FrameError(f"ngspice exit {code}")
+        # ngspice falls back from gmin and source stepping to a transient operating point, which
+        # is accepted only because every storage cell is held in reset while it runs
+        if "source stepping failed" in text and "Transient op finished successfully" not in text:
+            raise FrameError("the operating point did not converge")
+        return text
+
+    def stop(self):
+        self.failed.set()
+        with self.lock:
+            for process in self.running:
+                process.kill()
+
+
+def includes():
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def balance_point(runner, folder, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = includes()
+    (folder / "balance.sp").write_text(BALANCE.format(header=header, netlist=netlist))
+    runner.run("balance.sp", folder)
+    sweep, out = load(folder / "balance.txt", ["out"], vdd)
+    found = np.concatenate([waveform.crossings(sweep, out["out"], vdd / 2, rising=rising) for rising in (True, False)])
+    if found.size != 1:
+        raise FrameError(f"replica output crosses VDD/2 {found.size} times over the bulk sweep")
+    return float(found[0])
+
+
+def input_source(name, codes, vdd, sign):
+    # the lead-in frame takes the first input, and every frame's input steps at its clock 0
+    levels = [codes[0], *codes]
+    points = []
+    for index, code in enumerate(levels):
+        level = vdd / 2 + sign * (code - 511.5) * vdd / 1024
+        start = FIRST_EDGE + index * FRAME
+        points.append(f"{0 if index == 0 else start + 1e-9:.9g} {level:.9g} {start + FRAME:.9g} {level:.9g}")
+    return f"{name} {name[1:]} 0 pwl(" + " ".join(points) + ")"
+
+
+def frame_deck(codes, vb0, vdd):
+    header, netlist = includes()
     title, body = DECK.read_text().split("\n", 1)
+    stop = FIRST_EDGE + (len(codes) + 1) * FRAME + 1e-6
     lines = [
         title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'core.spice'}",
         f".include {ROOT / 'spice' / 'sar_adc.spice'}",
-        f".param code={code}",
+        f".param vb0={vb0:.6g} max_step={MAX_STEP} stop={stop:.6g}",
+        input_source("vinps", codes, vdd, 1),
+        input_source("vinns", codes, vdd, -1),
     ]
-    if retry:
-        lines.append(retry)
     return "\n".join(lines) + "\n" + body
 
 
-def simulate(code, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
-    notes = []
-    for attempt, retry in enumerate(RETRIES):
-        (folder / "frame.sp").write_text(deck_text(code, retry))
-        raw = folder / "frame.raw"
-        raw.unlink(missing_ok=True)
-        with open(folder / f"run{attempt}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "frame.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        text = (folder / f"run{attempt}.log").read_text(errors="replace")
-        stopped = re.search(r"[Tt]imestep too small[^\n]*", text)
-        if result.returncode == 0 and not stopped and raw.exists():
-            return read_raw(raw), attempt, notes
-        notes.append(stopped.group(0) if stopped else f"ngspice exit {result.returncode}")
-    raise RuntimeError(f"code {code}: every option set failed: " + "; ".join(notes))
+def run_checks(waves, vddl, vb0):
+    """Checks of a whole run: VB where it was asked to start, and no logic output moving between clock edges."""
+    time = vector(waves, "time")
+    logic = vddl / 2
+    vb_start = vector(waves, "v(xadc.vb)")[0]
+    if abs(vb_start - vb0) > VB_TOLERANCE:
+        raise FrameError(f"VB starts at {vb_start:.4f} V, not at the balance point {vb0:.4f} V")
+    clock = vector(waves, "v(clk)")
+    edges = np.sort(np.concatenate([waveform.crossings(time, clock, logic, rising=rising) for rising in (True, False)]))
+    for name in LOGIC_OUTPUTS:
+        strays = waveform.stray_edges(time, vector(waves, name), logic, edges, EDGE_GUARD)
+        if strays.size:
+            raise FrameError(f"{name} moves at {strays[0] * 1e6:.4f} us, away from every clock edge")
 
 
-def frame_figures(waves, vdd, vddl):
+def frame_figures(waves, vdd, vddl, index):
+    """Figures of the frame whose track phase is the index-th of the run, counted from 0."""
     time = vector(waves, "time")
     logic = vddl / 2
 
-    # SAMPLE is already high through reset, so the frame is placed by the end of its track phase
+    # a frame is placed by the end of its track phase, since SAMPLE is high through reset
     track_end = waveform.crossings(time, vector(waves, "v(xadc.sample)"), logic, rising=False)
-    if len(track_end) < 1:
-        raise RawFileError("the frame never ended its track phase")
-    start = track_end[0] - 4 * PERIOD
-    if start < time[0]:
-        raise RawFileError("the track phase ends before a whole frame could start")
+    if len(track_end) <= index:
+        raise FrameError(f"the run holds {len(track_end)} track phases, not {index + 1}")
+    start = track_end[index] - 4 * PERIOD
     stop = start + FRAME
-    if stop > time[-1]:
-        raise RawFileError("the run ends before its frame")
+    if start < time[0] or stop > time[-1]:
+        raise FrameError("the run does not hold the whole frame")
+
+    clock = vector(waves, "v(clk)")
+    rises = waveform.crossings(time, clock, logic, rising=True)
+    falls = waveform.crossings(time, clock, logic, rising=False)
+    edges = np.sort(np.concatenate([rises, falls]))
+    sample_fall = track_end[index] - rises[np.argmin(np.abs(rises - track_end[index]))]
 
     done = waveform.crossings(time, vector(waves, "v(done)"), logic, rising=True)
     done = done[(done > start) & (done < stop)]
     if len(done) != 1:
-        raise RawFileError(f"{len(done)} done strobes in the frame")
+        raise FrameError(f"{len(done)} done strobes in the frame")
     bits = [vector(waves, f"v(dout_{bit})") for bit in range(9, -1, -1)]
     code = int(waveform.words(time, bits, logic, done + PERIOD / 2)[0])
 
-    clock = vector(waves, "v(xadc.ck_cmp)")
+    compare = vector(waves, "v(xadc.ck_cmp)")
     outputs = [vector(waves, "v(xadc.cmp_p)"), vector(waves, "v(xadc.cmp_n)")]
-    edges, delays = waveform.decision_times(time, clock, outputs, logic, PERIOD)
-    inside = (edges > start) & (edges < stop)
+    compares, delays = waveform.decision_times(time, compare, outputs, logic, PERIOD / 2)
+    inside = (compares > start) & (compares < stop)
     if inside.sum() != DECISIONS:
-        raise RawFileError(f"{inside.sum()} comparator clocks in the frame")
+        raise FrameError(f"{inside.sum()} comparator clocks in the frame")
 
-    core = waveform.average_power(time, vector(waves, "v(vdd)"), vector(waves, "i(vdd)"), start, stop)
-    logic_rail = waveform.average_power(time, vector(waves, "v(vddl)"), vector(waves, "i(vddl)"), start, stop)
-    clock_drive = waveform.average_power(time, vector(waves, "v(clks)"), vector(waves, "i(vclk)"), start, stop)
+    replica = waveform.sample(time, vector(waves, "v(xadc.vrep)"), [compares[inside][0]])[0]
+    replica_pct = 100 * abs(replica - vdd / 2) / vdd
+    if replica_pct > REPLICA_LIMIT_PCT:
+        raise FrameError(f"replica {replica_pct:.2f}% of VDD from VDD/2 at the first compare")
 
-    replica = waveform.sample(time, vector(waves, "v(xadc.vrep)"), [start + 4 * PERIOD])[0]
+    logic_current = vector(waves, "i(vddl)")
+    quiet = waveform.quiet_current(time, logic_current, edges, start, stop, guard=EDGE_GUARD)
+    if quiet > QUIET_LIMIT:
+        raise FrameError(f"logic rail draws {quiet * 1e6:.3f} uA over 1 us away from the clock edges")
+
     return {
         "code": code,
         "delays": delays[inside],
-        "core": core,
-        "logic": logic_rail,
-        "clock": clock_drive,
-        "replica_pct": 100 * abs(replica - vdd / 2) / vdd,
+        "core": waveform.average_power(time, vector(waves, "v(vdd)"), vector(waves, "i(vdd)"), start, stop),
+        "logic": waveform.average_power(time, vector(waves, "v(vddl)"), logic_current, start, stop),
+        "clock": waveform.average_power(time, vector(waves, "v(clks)"), vector(waves, "i(vclk)"), start, stop),
+        "replica_pct": replica_pct,
+        "quiet": quiet,
+        "sample_fall": sample_fall,
     }
 
 
@@ -124,25 +215,48 @@ def main():
     vddl = float(os.environ["SIGNOFF_VDDL"])
     run = Path(os.environ["SIGNOFF_DIR"])
     codes = transfer.test_codes()
-    workers = int(os.environ.get("DC_SWEEP_WORKERS", max(1, (os.cpu_count() or 2) // 2)))
+    workers = int(os.environ.get("BENCH_THREADS", os.cpu_count() or 2))
+    runner = Runner()
 
-    def one(code):
-        waves, attempt, notes = simulate(int(code), run / f"code_{int(code):04d}")
-        return frame_figures(waves, vdd, vddl), attempt, notes
+    try:
+        vb0 = balance_point(runner, run / "balance", vdd)
+    except (FrameError, OSError, ValueError) as error:
+        print(f"dc_sweep: balance point: {error}", file=sys.stderr)
+        return 1
+    print(f"vb0_v = {vb0:.5f}")
 
-    # a frame that fails with every option set leaves the sweep without figures, so stop there
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(one, code) for code in codes]
+    def one(group):
+        folder = run / f"codes_{int(group[0]):04d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "frame.sp").write_text(frame_deck([int(code) for code in group], vb0, vdd))
         try:
-            results = [future.result() for future in futures]
-        except Exception:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
+            runner.run("frame.sp", folder)
+            waves = read_raw(folder / "frame.raw")
+            run_checks(waves, vddl, vb0)
+            return [frame_figures(waves, vdd, vddl, index) for index in range(1, len(group) + 1)]
+        except (FrameError, RawFileError, OSError, KeyError, ValueError) as error:
+            runner.stop()
+            raise FrameError(f"codes from {int(group[0])}: {error}") from error
 
-    frames = [figures for figures, _, _ in results]
-    for code, (_, attempt, notes) in zip(codes, results):
-        for note in notes:
-            print(f"repeated: code {code} after {note.replace('=', 'at')}")
+    # every thread runs frames, and the first failed run stops the rest
+    groups = [codes[index:index + RUN_FRAMES] for index in range(0, len(codes), RUN_FRAMES)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one, group) for group in groups]
+        frames, errors = [], []
+        for future in futures:
+            try:
+                frames.extend(future.result())
+            except FrameError as error:
+                errors.append(str(error))
+    if errors:
+        first = next((error for error in errors if "earlier run failed" not in error), errors[0])
+        print(f"dc_sweep: {first}", file=sys.stderr)
+        return 1
+
+    for code, frame in zip(codes, frames):
+        print(f"frame {code}: code {frame['code']}, replica {frame['replica_pct']:.2f}%, "
+              f"sample falls {frame['sample_fall'] * 1e9:.1f} ns after its edge, logic rail {frame['logic'] * 1e9:.2f} nW, "
+              f"quiet logic current {frame['quiet'] * 1e9:.2f} nA")
 
     measured = np.array([frame["code"] for frame in frames])
     gain, offset, error = transfer.line_fit(codes, measured)
@@ -167,8 +281,10 @@ def main():
     print(f"power_clock_nw = {1e9 * clock_drive:.3f}")
     print(f"replica_first_pct = {frames[0]['replica_pct']:.3f}")
     print(f"replica_worst_pct = {max(frame['replica_pct'] for frame in frames):.3f}")
-    print(f"repeated_runs = {sum(attempt > 0 for _, attempt, _ in results)}")
+    print(f"quiet_logic_na = {1e9 * max(frame['quiet'] for frame in frames):.3f}")
+    print(f"sample_fall_ns = {1e9 * max(frame['sample_fall'] for frame in frames):.2f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -62,3 +62,31 @@ def average_power(time, voltage, current, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
     return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def quiet_current(time, current, edges, start, stop, window=1e-6, guard=100e-9, grid=10e-9):
+    """Largest magnitude of the current averaged over any window that keeps clear of the guard after every edge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (time[0] <= start and start + window <= stop <= time[-1]):
+        raise ValueError(f"window {start}..{stop} lies outside the run {time[0]}..{time[-1]}")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    begins = np.arange(start, stop - window + grid / 2, grid)
+    edges = np.asarray(edges, dtype=float)
+    clear = np.ones(begins.size, dtype=bool)
+    for edge in edges:
+        clear &= ~((begins < edge + guard) & (begins + window > edge))
+    if not clear.any():
+        raise ValueError("no window keeps clear of the clock edges")
+    begins = begins[clear]
+    average = (np.interp(begins + window, time, charge) - np.interp(begins, time, charge)) / window
+    return float(np.max(np.abs(average)))
+
+
+def stray_edges(time, value, level, edges, after):
+    """Crossings of level, either way, that do not follow one of the edges within after."""
+    moves = np.sort(np.concatenate([crossings(time, value, level, rising=True), crossings(time, value, level, rising=False)]))
+    edges = np.sort(np.asarray(edges, dtype=float))
+    index = np.searchsorted(edges, moves, side="right") - 1
+    last = np.where(index >= 0, edges[index.clip(min=0)], -np.inf)
+    return moves[moves - last > after]

@@ -8,18 +8,27 @@ cwtap TAP VSS 2f $ wire estimate
 
 * vmid hold
 xnmid TAP MID_TRACK VMID VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel against hold leakage at ff_hot
-cmid VMID VSS cap_cmim w=25.8u l=25.8u $ 1 pF holds VMID within 0.5% of VDD over a frame
+xcmid VMID VSS cap_cmim w=25.8u l=25.8u $ 1 pF holds VMID within 0.5% of VDD over a frame
 cwmid VMID VSS 2f $ wire estimate
 
 * replica
-xrep VMID VREP VDD VSS VB core_inv
+* eight unit inverters in parallel, so that VREP follows a step of VB in 35 us at ss_cold, where one
+* unit takes 120 us against its sampled pair and the loop would act on a VREP ten clocks old
+xrep1 VMID VREP VDD VSS VB core_inv
+xrep2 VMID VREP VDD VSS VB core_inv
+xrep3 VMID VREP VDD VSS VB core_inv
+xrep4 VMID VREP VDD VSS VB core_inv
+xrep5 VMID VREP VDD VSS VB core_inv
+xrep6 VMID VREP VDD VSS VB core_inv
+xrep7 VMID VREP VDD VSS VB core_inv
+xrep8 VMID VREP VDD VSS VB core_inv
 cwrep VREP VSS 1f $ wire estimate
 
 * sampled pair
 xnsrep VREP PAIR_TRACK SREP VSS sg13_lv_nmos w=0.3u l=0.13u $ same as the vmid side so that injection is common mode
 xnsmid VMID PAIR_TRACK SMID VSS sg13_lv_nmos w=0.3u l=0.13u $ same as the vrep side
-csrep SREP VSS cap_cmim w=3.65u l=3.65u $ 20 fF, five times the comparator gate so that the kick stays small
-csmid SMID VSS cap_cmim w=3.65u l=3.65u $ equal to the vrep side
+xcsrep SREP VSS cap_cmim w=3.65u l=3.65u $ 20 fF, five times the comparator gate so that the kick stays small
+xcsmid SMID VSS cap_cmim w=3.65u l=3.65u $ equal to the vrep side
 cwsrep SREP VSS 0.5f $ wire estimate
 cwsmid SMID VSS 0.5f $ wire estimate
 
@@ -59,21 +68,21 @@ cwhigh HIGH VSS 1f $ wire estimate
 * fine pump pair
 xnpfu FU PUMP_PRE VDD VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VDD, small for little injection
 xnsfu FU PUMP_UP_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share, same size as the precharge
-cfu FU VSS cap_cmim w=1.83u l=1.83u $ 5 fF, 1/400 of VB
+xcfu FU VSS cap_cmim w=1.83u l=1.83u $ 5 fF, 1/400 of VB
 xnpfd FD PUMP_PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VSS
 xnsfd FD PUMP_DOWN_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share
-cfd FD VSS cap_cmim w=1.83u l=1.83u $ 5 fF, matched to cfu
+xcfd FD VSS cap_cmim w=1.83u l=1.83u $ 5 fF, matched to cfu
 
 * coarse pump pair
 xnpcu CU PUMP_PRE VDD VSS sg13_lv_nmos w=0.5u l=0.13u $ precharge, 80 fF within a few ns
 xnscu CU PUMP_UP_COARSE VB VSS sg13_lv_nmos w=0.5u l=0.13u $ share
-ccu CU VSS cap_cmim w=7.3u l=7.3u $ 80 fF, 1/25 of VB
+xccu CU VSS cap_cmim w=7.3u l=7.3u $ 80 fF, 1/25 of VB
 xnpcd CD PUMP_PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ precharge to VSS
 xnscd CD PUMP_DOWN_COARSE VB VSS sg13_lv_nmos w=0.5u l=0.13u $ share
-ccd CD VSS cap_cmim w=7.3u l=7.3u $ 80 fF, matched to ccu
+xccd CD VSS cap_cmim w=7.3u l=7.3u $ 80 fF, matched to ccu
 
 * vb decoupling
-cvb VB VSS cap_cmim w=34.6u l=34.6u $ 1.8 pF, the n-wells on VB bring CB to about 2 pF
+xcvb VB VSS cap_cmim w=34.6u l=34.6u $ 1.8 pF, the n-wells on VB bring CB to about 2 pF
 cwvb VB VSS 5f $ wire estimate
 
 .ends bias_gen

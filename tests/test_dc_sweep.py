@@ -12,8 +12,10 @@ dc_sweep = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dc_sweep)
 
 PERIOD = 12.5e-6
+FRAME = 16 * PERIOD
 VDD = 0.35
 VDDL = 1.2
+VB0 = 0.19
 
 
 def pulses(time, starts, width):
@@ -23,60 +25,114 @@ def pulses(time, starts, width):
     return value
 
 
-def frame(code, delay=1e-6, missing=None, core_current=-100e-9):
-    time = np.linspace(0, 232e-6, 232001)
-    start = 17.5e-6
-    clocks = [start + (4 + k) * PERIOD for k in range(10)]
-    done = start + 14 * PERIOD
+def run(codes, delay=1e-6, core_current=-100e-9):
+    """A lead-in frame and one frame for each code, with ideal logic waveforms."""
+    time = np.linspace(0, 5e-6 + (len(codes) + 1) * FRAME + 1e-6, 200001)
+    starts = [5e-6 + index * FRAME for index in range(len(codes) + 1)]
+    clock_rises = [5e-6 + k * PERIOD for k in range(16 * (len(codes) + 1) + 1)]
+    compares = [start + (4 + k) * PERIOD for start in starts for k in range(10)]
+    dones = [start + 14 * PERIOD for start in starts]
     waves = {
         "time": time,
-        "v(xadc.sample)": np.where(time < start + 4 * PERIOD, VDDL, 0.0),
-        "v(xadc.ck_cmp)": pulses(time, clocks, PERIOD / 2),
-        "v(xadc.cmp_p)": pulses(time, [c + delay for c in clocks[::2]], 1e-6),
-        "v(xadc.cmp_n)": pulses(time, [c + delay for c in clocks[1::2]], 1e-6),
-        "v(done)": pulses(time, [done], PERIOD),
+        "v(clk)": pulses(time, clock_rises, PERIOD / 2),
+        "v(xadc.sample)": pulses(time, starts, 4 * PERIOD) + pulses(time, [0.0], starts[0]),
+        "v(xadc.ck_cmp)": pulses(time, compares, PERIOD / 2),
+        "v(xadc.cmp_p)": pulses(time, [c + delay for c in compares[::2]], 1e-6),
+        "v(xadc.cmp_n)": pulses(time, [c + delay for c in compares[1::2]], 1e-6),
+        "v(done)": pulses(time, dones, PERIOD),
         "v(vdd)": np.full_like(time, VDD),
         "i(vdd)": np.full_like(time, core_current),
         "v(vddl)": np.full_like(time, VDDL),
         "i(vddl)": np.full_like(time, -10e-9),
         "v(clks)": np.full_like(time, 0.0),
         "i(vclk)": np.zeros_like(time),
-        "v(xadc.vrep)": np.full_like(time, 0.6 * VDD),
+        "v(xadc.vrep)": np.full_like(time, 0.54 * VDD),
+        "v(xadc.vb)": np.full_like(time, VB0),
     }
+    waves["v(xadc.sample)"] = np.clip(waves["v(xadc.sample)"], 0, VDDL)
     for bit in range(10):
-        level = VDDL if (code >> bit) & 1 else 0.0
-        waves[f"v(dout_{bit})"] = np.where(time > done - 1e-9, level, 0.0)
-    if missing:
-        del waves[missing]
+        level = np.zeros_like(time)
+        for done, code in zip(dones, [codes[0], *codes]):
+            level[time > done + 1e-9] = VDDL if (code >> bit) & 1 else 0.0
+        waves[f"v(dout_{bit})"] = level
+    for side in "pn":
+        for bit in range(9):
+            waves[f"v(xadc.dac_{side}_{bit})"] = np.zeros_like(time)
     return waves
 
 
-def test_code_power_and_decisions_of_a_known_frame():
-    figures = dc_sweep.frame_figures(frame(0b1000000001), VDD, VDDL)
-    assert figures["code"] == 513
-    assert figures["delays"] == pytest.approx([1e-6] * 10, abs=1e-8)
-    assert figures["core"] == pytest.approx(35e-9)
-    assert figures["logic"] == pytest.approx(12e-9)
-    assert figures["replica_pct"] == pytest.approx(10.0)
+def test_codes_power_and_decisions_of_known_frames():
+    waves = run([0b1000000001, 7])
+    dc_sweep.run_checks(waves, VDDL, VB0)
+    first = dc_sweep.frame_figures(waves, VDD, VDDL, 1)
+    second = dc_sweep.frame_figures(waves, VDD, VDDL, 2)
+    assert first["code"] == 513
+    assert second["code"] == 7
+    assert first["delays"] == pytest.approx([1e-6] * 10, abs=1e-8)
+    assert first["core"] == pytest.approx(35e-9)
+    assert first["logic"] == pytest.approx(12e-9)
+    assert first["replica_pct"] == pytest.approx(4.0)
+    assert first["quiet"] == pytest.approx(10e-9)
 
 
 def test_bit_order_is_most_significant_first():
-    assert dc_sweep.frame_figures(frame(1), VDD, VDDL)["code"] == 1
-    assert dc_sweep.frame_figures(frame(512), VDD, VDDL)["code"] == 512
+    assert dc_sweep.frame_figures(run([1]), VDD, VDDL, 1)["code"] == 1
+    assert dc_sweep.frame_figures(run([512]), VDD, VDDL, 1)["code"] == 512
 
 
 def test_slow_decision_is_reported_not_hidden():
-    figures = dc_sweep.frame_figures(frame(100, delay=5e-6), VDD, VDDL)
+    figures = dc_sweep.frame_figures(run([100], delay=5e-6), VDD, VDDL, 1)
     assert figures["delays"] == pytest.approx([5e-6] * 10, abs=1e-8)
 
 
 def test_missing_vector_fails():
+    waves = run([100])
+    del waves["v(done)"]
     with pytest.raises(RawFileError):
-        dc_sweep.frame_figures(frame(100, missing="v(done)"), VDD, VDDL)
+        dc_sweep.frame_figures(waves, VDD, VDDL, 1)
 
 
 def test_frame_without_done_strobe_fails():
-    waves = frame(100)
+    waves = run([100])
     waves["v(done)"] = np.zeros_like(waves["time"])
-    with pytest.raises(RawFileError):
-        dc_sweep.frame_figures(waves, VDD, VDDL)
+    with pytest.raises(dc_sweep.FrameError):
+        dc_sweep.frame_figures(waves, VDD, VDDL, 1)
+
+
+def test_replica_out_of_band_fails_the_frame():
+    waves = run([100])
+    waves["v(xadc.vrep)"] = np.full_like(waves["time"], 0.6 * VDD)
+    with pytest.raises(dc_sweep.FrameError, match="replica"):
+        dc_sweep.frame_figures(waves, VDD, VDDL, 1)
+
+
+def test_logic_current_between_edges_fails_the_frame():
+    waves = run([100])
+    time = waves["time"]
+    waves["i(vddl)"] = np.where((time > 250e-6) & (time < 253e-6), -2e-6, -10e-9)
+    with pytest.raises(dc_sweep.FrameError, match="logic rail"):
+        dc_sweep.frame_figures(waves, VDD, VDDL, 1)
+
+
+def test_output_moving_between_edges_fails_the_run():
+    waves = run([100])
+    time = waves["time"]
+    waves["v(xadc.dac_p_3)"] = np.where(time > 251.3e-6, VDDL, 0.0)
+    with pytest.raises(dc_sweep.FrameError, match="dac_p_3"):
+        dc_sweep.run_checks(waves, VDDL, VB0)
+
+
+def test_vb_away_from_its_start_fails_the_run():
+    waves = run([100])
+    with pytest.raises(dc_sweep.FrameError, match="VB starts"):
+        dc_sweep.run_checks(waves, VDDL, VB0 + 0.01)
+
+
+def test_input_sources_step_at_each_frame():
+    line = dc_sweep.input_source("vinps", [32, 96], VDD, 1)
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert levels[0] == pytest.approx(VDD / 2 + (32 - 511.5) * VDD / 1024)
+    assert levels[-1] == pytest.approx(VDD / 2 + (96 - 511.5) * VDD / 1024)
+    assert len(levels) == 6

@@ -73,3 +73,34 @@ def test_average_power_window_outside_run_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(ValueError):
         waveform.average_power(time, time, time, 0.5, 2.0)
+
+
+def test_quiet_current_skips_the_guard_after_edges():
+    time = np.linspace(0, 20e-6, 20001)
+    current = np.full_like(time, 1e-9)
+    current[(time >= 5.01e-6) & (time < 5.05e-6)] = 1e-3
+    current[(time >= 12e-6) & (time < 13.5e-6)] = 3e-9
+    quiet = waveform.quiet_current(time, current, [5e-6], 0.0, 20e-6)
+    assert quiet == pytest.approx(3e-9, rel=1e-3)
+
+
+def test_quiet_current_sees_a_spike_away_from_edges():
+    time = np.linspace(0, 20e-6, 20001)
+    current = np.full_like(time, -1e-9)
+    current[(time >= 8e-6) & (time < 8.5e-6)] = -4e-6
+    quiet = waveform.quiet_current(time, current, [5e-6, 15e-6], 0.0, 20e-6)
+    assert quiet == pytest.approx(0.5 * 4e-6 + 0.5 * 1e-9, rel=1e-2)
+
+
+def test_quiet_current_without_a_clear_window_fails():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(ValueError):
+        waveform.quiet_current(time, np.zeros_like(time), [0.5e-6, 1.4e-6], 0.0, 2e-6)
+
+
+def test_stray_edges_in_both_directions():
+    time = np.linspace(0, 40, 40001)
+    value = pulse_train(time, [10.2, 25.0], 5)
+    strays = waveform.stray_edges(time, value, 0.5, [10.0, 15.0, 20.0], 0.5)
+    assert strays == pytest.approx([25.0, 30.0], abs=2e-3)
+    assert waveform.stray_edges(time, value, 0.5, [10.0, 15.1, 24.9, 29.9], 0.5).size == 0

@@ -1,0 +1,130 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.rawfile import RawFileError, read_raw, vector  # noqa: E402
+from measure.waveform import crossings  # noqa: E402
+
+DECK = ROOT / "bench" / "bias_startup.sp"
+PERIOD = 12.5e-6
+RAMP = 100e-6
+BAND = 0.08
+WINDOW = 0.6e-3
+DECISION_WINDOW = 6.25e-6
+
+# largest step at which halving it moved no figure (doc/block_runs.md)
+MAX_STEP = "50n"
+
+
+def deck():
+    title, body = DECK.read_text().split("\n", 1)
+    lines = [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'core.spice'}",
+    ]
+    body = re.sub(r"(?m)^\.param max_step=\S+", f".param max_step={MAX_STEP}", body)
+    return "\n".join(lines) + "\n" + body
+
+
+def figures(waves, vddl):
+    time = vector(waves, "time")
+    vdd = vector(waves, "v(vdd)")
+    vrep = vector(waves, "v(vrep)")
+    vb = vector(waves, "v(vb)")
+    clock = vector(waves, "v(clk)")
+    high = vector(waves, "v(high_logic)")
+    clock_bar = vector(waves, "v(xcore.xbias.ckb)")
+    out1 = vector(waves, "v(xcore.xbias.o1)")
+    out2 = vector(waves, "v(xcore.xbias.o2)")
+    if not np.all(np.isfinite(np.column_stack([vdd, vrep, vb, clock, high, clock_bar, out1, out2]))):
+        raise ValueError("waveforms hold non-finite values")
+
+    # settled once the replica stays inside its band, and the run must hold the window after that
+    error = np.abs(vrep - vdd / 2) / (vdd + 1e-6)
+    outside = np.nonzero(error > BAND)[0]
+    if outside.size == 0:
+        raise ValueError("replica never outside its band, so the ramp is missing")
+    if outside[-1] == len(time) - 1:
+        raise ValueError(f"replica still outside its band at the end of the run ({time[-1] * 1e3:.3f} ms)")
+    settled = float(time[outside[-1] + 1])
+    if time[-1] - settled < WINDOW * 0.999:
+        raise ValueError(f"run ends {(time[-1] - settled) * 1e3:.3f} ms after settling, short of the window")
+    window = time >= settled
+
+    # the captured level of HIGH on the ramp, at the falling edges where bias_ctrl takes it
+    captures = crossings(time, clock, vddl / 2, rising=False)
+    captures = captures[captures <= RAMP]
+    if captures.size < 4:
+        raise ValueError(f"only {captures.size} clock edges on the ramp")
+    levels = np.interp(captures, time, high)
+    high_ramp_pct = 100 * float(np.max(np.minimum(np.abs(levels), np.abs(vddl - levels)))) / vddl
+
+    level = float(np.median(vdd[window])) / 2
+    starts = crossings(time, clock_bar, level, rising=False)
+    starts = starts[starts >= settled]
+    if starts.size < 10:
+        raise ValueError(f"only {starts.size} compares after settling")
+    rises = [crossings(time, out, level, rising=True) for out in (out1, out2)]
+    kicks = []
+    decisions = []
+    for start in starts:
+        stop = start + DECISION_WINDOW
+        phase = (time >= start) & (time <= stop)
+        if phase.sum() < 2 or stop > time[-1]:
+            continue
+        before = np.interp(start, time, vrep)
+        kicks.append(float(np.abs(vrep[phase] - before).max()))
+        found = [r[(r >= start) & (r <= stop)] for r in rises]
+        found = [r[0] for r in found if r.size]
+        if not found:
+            raise ValueError(f"bias comparator undecided in the compare at {start:.6g} s")
+        decisions.append(float(min(found) - start))
+    if not kicks:
+        raise ValueError("no compare phase resolved in the waveforms")
+
+    return {
+        "replica_error_pct": 100 * float(error[window].max()),
+        "settle_ms": 1e3 * settled,
+        "vb0_v": float(np.trapezoid(vb[window], time[window]) / (time[window][-1] - time[window][0])),
+        "vb0_share": float(np.mean(vb[window]) / (2 * level)),
+        "vrep_kick_pct": 100 * max(kicks) / (2 * level),
+        "bias_decision_us": 1e6 * max(decisions),
+        "high_ramp_pct": high_ramp_pct,
+        "run_end_ms": 1e3 * float(time[-1]),
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bias_startup.sp").write_text(deck())
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "bias_startup.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    stopped = re.search(r"[Tt]imestep too small[^\n]*", text)
+    try:
+        if stopped:
+            raise ValueError(stopped.group(0))
+        if result.returncode:
+            raise ValueError(f"ngspice exit {result.returncode}")
+        results = figures(read_raw(folder / "bias_startup.raw"), vddl)
+    except (OSError, RawFileError, ValueError, KeyError) as error:
+        print(f"bias_startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
