@@ -8,68 +8,70 @@ comparator decision time with the real clock path and shifters
 .csparam vdd_value={vdd}
 .csparam vddl_value={vddl}
 
-* supplies and bulk bias
+* supplies
 vcore VDD 0 {vdd}
 vlogic VDDL 0 {vddl}
-vbulk VBS 0 {vbulk}
-rbulk VBS VB 10k
+
+* bulk node
+* VB starts at the balance point and floats on its decoupling, as with the pump switches open
 xbulk VB 0 cap_cmim w=36.5u l=36.5u
+.ic v(VB)={vbulk}
 
 * clock path
-* the msb phases are held high for 18.75 us, as the sequencer gives the first decision two clocks
-vclock CLKS 0 pwl(
-+ 0 0 6.249u 0 6.251u {vddl} 24.999u {vddl} 25.001u 0 31.249u 0 31.251u {vddl} 49.999u {vddl}
-+ 50.001u 0 56.249u 0 56.251u {vddl} 74.999u {vddl} 75.001u 0 81.249u 0 81.251u {vddl} 99.999u {vddl}
-+ 100.001u 0 106.249u 0 106.251u {vddl} 124.999u {vddl} 125.001u 0 131.249u 0 131.251u {vddl} 149.999u {vddl}
-+ 150.001u 0 156.249u 0 156.251u {vddl} 162.499u {vddl} 162.501u 0 168.749u 0 168.751u {vddl} 174.999u {vddl}
-+ 175.001u 0 181.249u 0 181.251u {vddl} 187.499u {vddl} 187.501u 0 193.749u 0 193.751u {vddl} 199.999u {vddl}
-+ 200.001u 0 206.249u 0 206.251u {vddl} 212.499u {vddl} 212.501u 0 218.749u 0 218.751u {vddl} 224.999u {vddl}
-+ 225.001u 0 231.249u 0 231.251u {vddl} 237.499u {vddl} 237.501u 0 243.749u 0 243.751u {vddl} 249.999u {vddl}
-+ 250.001u 0 256.249u 0 256.251u {vddl} 262.499u {vddl} 262.501u 0 268.749u 0 268.751u {vddl} 274.999u {vddl}
-+ 275.001u 0 281.249u 0 281.251u {vddl} 287.499u {vddl} 287.501u 0 293.749u 0 293.751u {vddl} 299.999u {vddl}
-+ 300.001u 0 306.249u 0 306.251u {vddl} 312.499u {vddl} 312.501u 0 318.749u 0 318.751u {vddl} 324.999u {vddl}
-+ 325.001u 0 331.249u 0 331.251u {vddl} 337.499u {vddl} 337.501u 0 343.749u 0 343.751u {vddl} 349.999u {vddl}
-+ 350.001u 0 356.249u 0 356.251u {vddl} 362.499u {vddl} 362.501u 0 368.749u 0 368.751u {vddl} 374.999u {vddl}
-+ 375.001u 0)
+* every decision, the msb included, gets one 6.25 us clock-high phase
+vclock CLKS 0 pulse(0 {vddl} 6.249u 2n 2n 6.248u 12.5u)
 rclock CLKS CLKR 1k
-xbuffer CK CLKR VDDL 0 sg13g2_buf_1
+xgate CK CLKR VDDL VDDL 0 sg13g2_lgcp_1
 xinverter CKB CLKR VDDL 0 sg13g2_inv_1
 
-* inputs, 0.25, 0.03 and 0.01 LSB of each sign at VDD/2, then at VDD/4, VDD/8 and VDD/32
+* inputs
+* 0.5, 0.25, 0.03 and 0.01 LSB of each sign at VDD/2, then at VDD/4, VDD/8 and VDD/32
 vinp INPS 0 pwl(
-+ 0 {half+0.125*lsb} 25.1u {half+0.125*lsb} 25.2u {half-0.125*lsb} 50.1u {half-0.125*lsb} 50.2u {half+0.015*lsb} 75.1u {half+0.015*lsb}
-+ 75.2u {half-0.015*lsb} 100.1u {half-0.015*lsb} 100.2u {half+0.005*lsb} 125.1u {half+0.005*lsb} 125.2u {half-0.005*lsb} 150.1u {half-0.005*lsb}
-+ 150.2u {quarter+0.125*lsb} 162.6u {quarter+0.125*lsb} 162.7u {quarter-0.125*lsb} 175.1u {quarter-0.125*lsb} 175.2u {quarter+0.015*lsb} 187.6u {quarter+0.015*lsb}
-+ 187.7u {quarter-0.015*lsb} 200.1u {quarter-0.015*lsb} 200.2u {quarter+0.005*lsb} 212.6u {quarter+0.005*lsb} 212.7u {quarter-0.005*lsb} 225.1u {quarter-0.005*lsb}
++ 0 {half+0.25*lsb} 12.6u {half+0.25*lsb} 12.7u {half-0.25*lsb} 25.1u {half-0.25*lsb} 25.2u {half+0.125*lsb} 37.6u {half+0.125*lsb}
++ 37.7u {half-0.125*lsb} 50.1u {half-0.125*lsb} 50.2u {half+0.015*lsb} 62.6u {half+0.015*lsb} 62.7u {half-0.015*lsb} 75.1u {half-0.015*lsb}
++ 75.2u {half+0.005*lsb} 87.6u {half+0.005*lsb} 87.7u {half-0.005*lsb} 100.1u {half-0.005*lsb} 100.2u {quarter+0.25*lsb} 112.6u {quarter+0.25*lsb}
++ 112.7u {quarter-0.25*lsb} 125.1u {quarter-0.25*lsb} 125.2u {quarter+0.125*lsb} 137.6u {quarter+0.125*lsb} 137.7u {quarter-0.125*lsb} 150.1u {quarter-0.125*lsb}
++ 150.2u {quarter+0.015*lsb} 162.6u {quarter+0.015*lsb} 162.7u {quarter-0.015*lsb} 175.1u {quarter-0.015*lsb} 175.2u {quarter+0.005*lsb} 187.6u {quarter+0.005*lsb}
++ 187.7u {quarter-0.005*lsb} 200.1u {quarter-0.005*lsb} 200.2u {eighth+0.25*lsb} 212.6u {eighth+0.25*lsb} 212.7u {eighth-0.25*lsb} 225.1u {eighth-0.25*lsb}
 + 225.2u {eighth+0.125*lsb} 237.6u {eighth+0.125*lsb} 237.7u {eighth-0.125*lsb} 250.1u {eighth-0.125*lsb} 250.2u {eighth+0.015*lsb} 262.6u {eighth+0.015*lsb}
 + 262.7u {eighth-0.015*lsb} 275.1u {eighth-0.015*lsb} 275.2u {eighth+0.005*lsb} 287.6u {eighth+0.005*lsb} 287.7u {eighth-0.005*lsb} 300.1u {eighth-0.005*lsb}
-+ 300.2u {low+0.125*lsb} 312.6u {low+0.125*lsb} 312.7u {low-0.125*lsb} 325.1u {low-0.125*lsb} 325.2u {low+0.015*lsb} 337.6u {low+0.015*lsb}
-+ 337.7u {low-0.015*lsb} 350.1u {low-0.015*lsb} 350.2u {low+0.005*lsb} 362.6u {low+0.005*lsb} 362.7u {low-0.005*lsb})
++ 300.2u {low+0.25*lsb} 312.6u {low+0.25*lsb} 312.7u {low-0.25*lsb} 325.1u {low-0.25*lsb} 325.2u {low+0.125*lsb} 337.6u {low+0.125*lsb}
++ 337.7u {low-0.125*lsb} 350.1u {low-0.125*lsb} 350.2u {low+0.015*lsb} 362.6u {low+0.015*lsb} 362.7u {low-0.015*lsb} 375.1u {low-0.015*lsb}
++ 375.2u {low+0.005*lsb} 387.6u {low+0.005*lsb} 387.7u {low-0.005*lsb})
 vinn INNS 0 pwl(
-+ 0 {half-0.125*lsb} 25.1u {half-0.125*lsb} 25.2u {half+0.125*lsb} 50.1u {half+0.125*lsb} 50.2u {half-0.015*lsb} 75.1u {half-0.015*lsb}
-+ 75.2u {half+0.015*lsb} 100.1u {half+0.015*lsb} 100.2u {half-0.005*lsb} 125.1u {half-0.005*lsb} 125.2u {half+0.005*lsb} 150.1u {half+0.005*lsb}
-+ 150.2u {quarter-0.125*lsb} 162.6u {quarter-0.125*lsb} 162.7u {quarter+0.125*lsb} 175.1u {quarter+0.125*lsb} 175.2u {quarter-0.015*lsb} 187.6u {quarter-0.015*lsb}
-+ 187.7u {quarter+0.015*lsb} 200.1u {quarter+0.015*lsb} 200.2u {quarter-0.005*lsb} 212.6u {quarter-0.005*lsb} 212.7u {quarter+0.005*lsb} 225.1u {quarter+0.005*lsb}
++ 0 {half-0.25*lsb} 12.6u {half-0.25*lsb} 12.7u {half+0.25*lsb} 25.1u {half+0.25*lsb} 25.2u {half-0.125*lsb} 37.6u {half-0.125*lsb}
++ 37.7u {half+0.125*lsb} 50.1u {half+0.125*lsb} 50.2u {half-0.015*lsb} 62.6u {half-0.015*lsb} 62.7u {half+0.015*lsb} 75.1u {half+0.015*lsb}
++ 75.2u {half-0.005*lsb} 87.6u {half-0.005*lsb} 87.7u {half+0.005*lsb} 100.1u {half+0.005*lsb} 100.2u {quarter-0.25*lsb} 112.6u {quarter-0.25*lsb}
++ 112.7u {quarter+0.25*lsb} 125.1u {quarter+0.25*lsb} 125.2u {quarter-0.125*lsb} 137.6u {quarter-0.125*lsb} 137.7u {quarter+0.125*lsb} 150.1u {quarter+0.125*lsb}
++ 150.2u {quarter-0.015*lsb} 162.6u {quarter-0.015*lsb} 162.7u {quarter+0.015*lsb} 175.1u {quarter+0.015*lsb} 175.2u {quarter-0.005*lsb} 187.6u {quarter-0.005*lsb}
++ 187.7u {quarter+0.005*lsb} 200.1u {quarter+0.005*lsb} 200.2u {eighth-0.25*lsb} 212.6u {eighth-0.25*lsb} 212.7u {eighth+0.25*lsb} 225.1u {eighth+0.25*lsb}
 + 225.2u {eighth-0.125*lsb} 237.6u {eighth-0.125*lsb} 237.7u {eighth+0.125*lsb} 250.1u {eighth+0.125*lsb} 250.2u {eighth-0.015*lsb} 262.6u {eighth-0.015*lsb}
 + 262.7u {eighth+0.015*lsb} 275.1u {eighth+0.015*lsb} 275.2u {eighth-0.005*lsb} 287.6u {eighth-0.005*lsb} 287.7u {eighth+0.005*lsb} 300.1u {eighth+0.005*lsb}
-+ 300.2u {low-0.125*lsb} 312.6u {low-0.125*lsb} 312.7u {low+0.125*lsb} 325.1u {low+0.125*lsb} 325.2u {low-0.015*lsb} 337.6u {low-0.015*lsb}
-+ 337.7u {low+0.015*lsb} 350.1u {low+0.015*lsb} 350.2u {low-0.005*lsb} 362.6u {low-0.005*lsb} 362.7u {low+0.005*lsb})
++ 300.2u {low-0.25*lsb} 312.6u {low-0.25*lsb} 312.7u {low+0.25*lsb} 325.1u {low+0.25*lsb} 325.2u {low-0.125*lsb} 337.6u {low-0.125*lsb}
++ 337.7u {low+0.125*lsb} 350.1u {low+0.125*lsb} 350.2u {low-0.015*lsb} 362.6u {low-0.015*lsb} 362.7u {low+0.015*lsb} 375.1u {low+0.015*lsb}
++ 375.2u {low-0.005*lsb} 387.6u {low-0.005*lsb} 387.7u {low+0.005*lsb})
 rinp INPS INP 10k
 rinn INNS INN 10k
 xarrayp INP 0 cap_cmim w=36.5u l=36.5u
 xarrayn INN 0 cap_cmim w=36.5u l=36.5u
 
-* comparator, shifters and capture flip-flops
+* comparator and shifters
 xdut INP INN CK CKB OUTP OUTN VDD 0 VB comparator
 xshiftp OUTP DECP VDD VDDL 0 VB level_up
 xshiftn OUTN DECN VDD VDDL 0 VB level_up
-xcapturep QP QPN CKB DECP VDDL VDDL 0 sg13g2_dfrbp_1
-xcapturen QN QNN CKB DECN VDDL VDDL 0 sg13g2_dfrbp_1
 
-.save v(CK) v(DECP) v(DECN) v(xdut.tail)
+* flip-flop d inputs
+* each shifter is loaded with the two gates that the D pin of sg13g2_dfrbpq_1 drives (XN0 and XP1, 0.42u/0.13u),
+* because the whole flip-flop stopped the kit's model at the first shifter edge into its D pin (ss_cold, 124.9 us)
+xloadpn 0 DECP 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xloadpp VDDL DECP VDDL VDDL sg13_lv_pmos w=0.42u l=0.13u
+xloadnn 0 DECN 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xloadnp VDDL DECN VDDL VDDL sg13_lv_pmos w=0.42u l=0.13u
+
+.save v(CK) v(DECP) v(DECN) v(xdut.tail) v(VB)
 .control
-tran 5n 376u
-wrdata comparator_timing.txt v(CK) v(DECP) v(DECN) v(xdut.tail)
+tran 5n 400.5u 0 20n
+wrdata comparator_timing.txt v(CK) v(DECP) v(DECN) v(xdut.tail) v(VB)
 setplot new
 let rails = vector(2)
 let rails[0] = $&vdd_value

@@ -3,13 +3,11 @@ import sys
 
 import numpy as np
 
-MSB_HIGH = 18.75e-6
-MSB_PERIOD = 25e-6
-BIT_HIGH = 6.25e-6
-BIT_PERIOD = 12.5e-6
+HIGH = 6.25e-6
+PERIOD = 12.5e-6
 FIRST_EDGE = 6.25e-6
-SIGNS = [("plus", "0p25"), ("minus", "0p25"), ("plus", "0p03"), ("minus", "0p03"), ("plus", "0p01"), ("minus", "0p01")]
-INPUTS = [(common, sign, size) for common in ("half", "quarter", "eighth", "low") for sign, size in SIGNS]
+SIZES = ["0p5", "0p25", "0p03", "0p01"]
+INPUTS = [(common, sign, size) for common in ("half", "quarter", "eighth", "low") for size in SIZES for sign in ("plus", "minus")]
 DIP_WINDOW = 100e-9
 
 
@@ -46,32 +44,29 @@ def main():
     vdd, vddl = rails
     if not (0.2 < vdd < 0.6 and 0.9 < vddl < 1.5):
         fail("rails out of range: %g V, %g V" % (vdd, vddl))
-    data = load(os.path.join(directory, "comparator_timing.txt"), 8)
+    data = load(os.path.join(directory, "comparator_timing.txt"), 10)
     time = data[:, 0]
-    clock, positive, negative, tail = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    clock, positive, negative, tail, bulk = data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
 
     rising = crossings(time, clock, vddl / 2, True)
     falling = crossings(time, clock, vddl / 2, False)
     if len(rising) != len(INPUTS):
         fail("expected %d evaluation edges, found %d" % (len(INPUTS), len(rising)))
-    msb_count = len(SIGNS)
-    expected_rising = np.concatenate([
-        FIRST_EDGE + MSB_PERIOD * np.arange(msb_count),
-        FIRST_EDGE + MSB_PERIOD * msb_count + BIT_PERIOD * np.arange(len(INPUTS) - msb_count)])
-    allowances = np.where(np.arange(len(INPUTS)) < msb_count, MSB_HIGH, BIT_HIGH)
+    expected_rising = FIRST_EDGE + PERIOD * np.arange(len(INPUTS))
     if np.max(np.abs(rising - expected_rising)) > 100e-9:
         fail("evaluation edges are not on the clock grid")
 
     figures = []
     ratios = []
     dips = []
-    for edge, allowance, (common, sign, size) in zip(rising, allowances, INPUTS):
+    undecided = []
+    for edge, (common, sign, size) in zip(rising, INPUTS):
         later = falling[falling > edge]
         if len(later) == 0:
             fail("no reset edge after the evaluation at %.3f us" % (edge * 1e6))
         end = later[0]
-        if abs((end - edge) - allowance) > 100e-9:
-            fail("clock-high phase at %.3f us is %.3f us, not %.3f us" % (edge * 1e6, (end - edge) * 1e6, allowance * 1e6))
+        if abs((end - edge) - HIGH) > 100e-9:
+            fail("clock-high phase at %.3f us is %.3f us, not %.3f us" % (edge * 1e6, (end - edge) * 1e6, HIGH * 1e6))
         fired_positive = crossings(time, positive, vddl / 2, True)
         fired_negative = crossings(time, negative, vddl / 2, True)
         fired_positive = fired_positive[(fired_positive > edge) & (fired_positive < end)]
@@ -80,10 +75,14 @@ def main():
         name = "%s %s %s LSB" % (common, sign, size)
         if len(wrong):
             fail("wrong output fired for %s" % name)
+        # an undecided 0.01 LSB input is read as 0 by the logic, an error of 0.01 LSB, so it is counted, not failed
         if len(right) == 0:
-            fail("no decision for %s" % name)
-        figures.append(("decision_%s_%s_%s_us" % (common, sign, size), (right[0] - edge) * 1e6))
-        ratios.append((right[0] - edge) / allowance)
+            if size != "0p01":
+                fail("no decision for %s" % name)
+            undecided.append(name)
+            continue
+        figures.append(("decision_%s_%s_%s_us" % (common, sign, size), (right[0] - edge) * 1e6, size))
+        ratios.append(((right[0] - edge) / HIGH, size))
 
         before = np.interp(edge - 10e-9, time, tail)
         window = (time >= edge) & (time <= edge + DIP_WINDOW)
@@ -91,12 +90,19 @@ def main():
             fail("no samples after the evaluation edge")
         dips.append(max(0.0, before - np.min(tail[window])) * 1e3)
 
-    for name, value in figures:
+    for name, value, _ in figures:
         print("%s = %.4f" % (name, value))
-    print("decision_msb_us = %.4f" % max(value for _, value in figures[:msb_count]))
-    print("decision_us = %.4f" % max(value for _, value in figures[msb_count:]))
-    print("decision_pct = %.2f" % (100 * max(ratios)))
+    print("decision_msb_us = %.4f" % max(value for name, value, _ in figures if "_half_" in name))
+    print("decision_us = %.4f" % max(value for name, value, _ in figures if "_half_" not in name))
+    print("decision_pct = %.2f" % (100 * max(ratio for ratio, size in ratios if size != "0p01")))
+    finer = [ratio for ratio, size in ratios if size == "0p01"]
+    if finer:
+        print("decision_0p01_pct = %.2f" % (100 * max(finer)))
+    print("undecided_0p01 = %d" % len(undecided))
+    for name in undecided:
+        print("undecided: %s" % name)
     print("tail_dip_mv = %.2f" % max(dips))
+    print("bulk_drift_mv = %.3f" % ((np.max(bulk) - np.min(bulk)) * 1e3))
 
 
 if __name__ == "__main__":

@@ -1,55 +1,101 @@
 .subckt comparator INP INN CK CKB OUTP OUTN VDD VSS VB
 
 * clock inverters
-xclockn1 CK CKN VDD VSS VB core_inv
-xclockn2 CK CKN VDD VSS VB core_inv
-xclockn3 CK CKN VDD VSS VB core_inv
-xclockn4 CK CKN VDD VSS VB core_inv
-xclockp CKB CKP VDD VSS VB core_inv
+xclockn CK CKN VDD VSS VB core_inv
+xclockp1 CKB CKP VDD VSS VB core_inv
+xclockp2 CKB CKP VDD VSS VB core_inv
 
-* first stage
-xtail TAIL CKN VDD VB sg13_lv_pmos w=100u l=0.2u ng=10 $ recharges the tail within 0.5 us at ss_cold, fingers kept at 10u because wider ones lose their current in the model
-xinp1 FN INP TAIL VB sg13_lv_pmos w=70u l=0.2u ng=10 $ 41 pA/um at VSG = VDD/2 at ss_cold, the drain and gate charge of 140 um a side sets the noise
-xinn1 FP INN TAIL VB sg13_lv_pmos w=70u l=0.2u ng=10 $ cross-quad half, as xinp1
-xinn2 FP INN TAIL VB sg13_lv_pmos w=70u l=0.2u ng=10 $ cross-quad half, as xinp1
-xinp2 FN INP TAIL VB sg13_lv_pmos w=70u l=0.2u ng=10 $ cross-quad half, as xinp1
+* pmos path, decides at low common mode
+xtailp TAIL CKN VDD VB sg13_lv_pmos w=10u l=0.2u ng=2 $ lifts the tail within 0.3 us of the edge at ss_cold, 2u took 1.5 us
+xinp1 FN INP TAIL VB sg13_lv_pmos w=14u l=0.2u $ 28u a side, l = 0.2u gives the most current per fF of gate, about 35 fF a side on the top plate
+xinn1 FP INN TAIL VB sg13_lv_pmos w=14u l=0.2u $ cross-quad half, as xinp1
+xinn2 FP INN TAIL VB sg13_lv_pmos w=14u l=0.2u $ cross-quad half, as xinp1
+xinp2 FN INP TAIL VB sg13_lv_pmos w=14u l=0.2u $ cross-quad half, as xinp1
 xresetp FP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the integration node in under 1 us
 xresetn FN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xresetp
+xcfp FP VSS cap_cmim w=8.5u l=8.5u $ about 110 fF, sets the charge integrated to the trip and so the noise
+xcfn FN VSS cap_cmim w=8.5u l=8.5u $ as xcfp
 
-* trip inverters and start drivers
-xtrippn GP FP VSS VSS sg13_lv_nmos w=1u l=0.5u $ n-heavy, dc trip at 0.4 VDD, fires near 0.8 VDD on a fast ramp
-xtrippp GP FP VDD VB sg13_lv_pmos w=2u l=0.5u $ a sixth of the balanced p/n ratio
-xtripnn GN FN VSS VSS sg13_lv_nmos w=1u l=0.5u $ as xtrippn
-xtripnp GN FN VDD VB sg13_lv_pmos w=2u l=0.5u $ as xtrippp
-xsharpp1 GP STARTP VDD VSS VB core_inv
-xsharpp2 GP STARTP VDD VSS VB core_inv
-xsharpn1 GN STARTN VDD VSS VB core_inv
-xsharpn2 GN STARTN VDD VSS VB core_inv
+* nmos path, decides at high common mode
+* at ss_cold an nmos at vgs = vdd/2 carries about ten times the current per fF of a pmos at vsg = vdd/2, so this path takes the msb
+xtailn TAILN CKP VSS VSS sg13_lv_nmos w=2u l=0.5u $ well above the pair current at vdd/2
+xnp1 EP INP TAILN VSS sg13_lv_nmos w=3u l=1u $ 6u a side, l = 1u carries the most current per fF at ss_cold, about 16 fF a side on the top plate
+xnn1 EN INN TAILN VSS sg13_lv_nmos w=3u l=1u $ cross-quad half, as xnp1
+xnn2 EN INN TAILN VSS sg13_lv_nmos w=3u l=1u $ cross-quad half, as xnp1
+xnp2 EP INP TAILN VSS sg13_lv_nmos w=3u l=1u $ cross-quad half, as xnp1
+xpresetp EP CKP VDD VB sg13_lv_pmos w=3u l=0.2u ng=2 $ restores the integration node to vdd within 2 us of reset at ss_cold
+xpresetn EN CKP VDD VB sg13_lv_pmos w=3u l=0.2u ng=2 $ as xpresetp
+xcep EP VSS cap_cmim w=5.5u l=5.5u $ about 47 fF, with the detector gate it sets the charge to the trip
+xcen EN VSS cap_cmim w=5.5u l=5.5u $ as xcep
+
+* trip detectors, pmos path
+xtrippn GP FP GPS VSS sg13_lv_nmos w=2u l=1u $ n-heavy, trips near 0.14 v on the ramp at ss_cold
+xtrippp GP FP VDD VB sg13_lv_pmos w=0.3u l=0.5u $ weak, a 2u pull-up held the trip above 0.2 v at ss_cold
+xgresetp GP CKP VDD VB sg13_lv_pmos w=0.5u l=0.2u $ restores the detector within the reset phase, its own pull-up is too weak
+xtripnn GN FN GNS VSS sg13_lv_nmos w=2u l=1u $ as xtrippn
+xtripnp GN FN VDD VB sg13_lv_pmos w=0.3u l=0.5u $ as xtrippp
+xgresetn GN CKP VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xgresetp
+
+* trip detectors, nmos path
+xtripep KP EP VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ weak, l = 0.2u has the least nmos current
+xtripepp KP EP VDD VB sg13_lv_pmos w=24u l=0.2u ng=4 $ p-heavy, trips near a quarter of vdd at ss_cold, where its current has risen enough to switch the node
+xtripen KN EN VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ as xtripep
+xtripenp KN EN VDD VB sg13_lv_pmos w=24u l=0.2u ng=4 $ as xtripepp
+xkresetp KP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the detector at the reset edge, its own pull-down takes microseconds
+xkresetn KN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xkresetp
+xsharpep1 KPB KP KPS VSS sg13_lv_nmos w=0.5u l=0.5u $ small, light load on the trip node
+xsharpep1p KPB KP VDD VB sg13_lv_pmos w=2u l=0.2u $ as xsharpep1
+xsharpen1 KNB KN KNS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xsharpep1
+xsharpen1p KNB KN VDD VB sg13_lv_pmos w=2u l=0.2u $ as xsharpep1
 
 * latch
-xdrivep SP STARTP VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice the latch nmos, so the head start of the first side is not lost in the stack
-xdriven SN STARTN VSS VSS sg13_lv_nmos w=4u l=0.5u $ as xdrivep
-xlatchnp LP LN SP VSS sg13_lv_nmos w=2u l=1u $ l = 1u carries more current per fF than 0.5u at ss_cold
-xlatchnn LN LP SN VSS sg13_lv_nmos w=2u l=1u $ as xlatchnp
-xlatchpp LP LN VDD VB sg13_lv_pmos w=4u l=0.2u $ restores the winning node, l = 0.2u for the most current per fF
-xlatchpn LN LP VDD VB sg13_lv_pmos w=4u l=0.2u $ as xlatchpp
-xprechargep LP CKP VDD VB sg13_lv_pmos w=0.6u l=0.2u $ restores the latch node within 3 us of reset at ss_cold
-xprechargen LN CKP VDD VB sg13_lv_pmos w=0.6u l=0.2u $ as xprechargep
+* the latch nodes rest low and are lifted by the first detector to fire, while the nmos pair pulls the other node down.
+* the nmos regenerate with their gates rising towards vdd, where they are strong, rather than at a metastable point near vdd/2
+* where the pmos of a cross-coupled pair carry almost no current at ss_cold
+xrisep1 LP GP VDD VB sg13_lv_pmos w=4u l=0.2u $ lift from the pmos path, 2u lost 0.5 us at ss_cold and 1u did not resolve
+xrisep2 LP KPB VDD VB sg13_lv_pmos w=4u l=0.2u $ lift from the nmos path, as xrisep1
+xrisen1 LN GN VDD VB sg13_lv_pmos w=4u l=0.2u $ as xrisep1
+xrisen2 LN KNB VDD VB sg13_lv_pmos w=4u l=0.2u $ as xrisep2
+xcrossp LP LN VSS VSS sg13_lv_nmos w=6u l=1u $ must beat both lifts of its side at ff_hot, where both paths fire within 20 ns, 4u did not
+xcrossn LN LP VSS VSS sg13_lv_nmos w=6u l=1u $ as xcrossp
+xclearp LP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the latch node within the reset phase
+xclearn LN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xclearp
 
 * outputs
-xoutpn OUTP LP VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ holds the output low until the latch has split
-xoutpp OUTP LP LN VB sg13_lv_pmos w=4u l=0.2u $ fed from the opposite latch node, so it stays off while both nodes sit together
-xoutnn OUTN LN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpn
-xoutnp OUTN LN LP VB sg13_lv_pmos w=4u l=0.2u $ as xoutpp
+* each output is the inverse of the losing node supplied from the winning one, so it stays low while both nodes rise together
+xoutpn OUTP LN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ holds the output low until the latch has split
+xoutpp OUTP LN LP VB sg13_lv_pmos w=2u l=0.2u $ drives the shifter input
+xoutnn OUTN LP VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpn
+xoutnp OUTN LP LN VB sg13_lv_pmos w=2u l=0.2u $ as xoutpp
+xoutpr OUTP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the output in reset, when its pmos source falls with the latch node
+xoutnr OUTN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpr
+
+* lift release
+* once an output is up, the other side's detectors lose their pull-down and are pulled high, so its lifts turn off.
+* otherwise the losing side conducts from its lifts through its nmos for the rest of the phase, 16 pC a decision at tt.
+* a stop device in series with the lifts did the same but cost them a third of their current at ss_cold
+xsensep OUTPB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ small, light load on the output
+xsensepp OUTPB OUTP VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
+xsensen OUTNB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as xsensep
+xsensenp OUTNB OUTN VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
+xcutgp GPS OUTNB VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice the detector nmos, so the trip slows little
+xcutgn GNS OUTPB VSS VSS sg13_lv_nmos w=4u l=0.5u $ as xcutgp
+xcutkp KPS OUTNB VSS VSS sg13_lv_nmos w=1u l=0.5u $ twice its inverter nmos
+xcutkn KNS OUTPB VSS VSS sg13_lv_nmos w=1u l=0.5u $ as xcutkp
+xreleasegp GP OUTNB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ turns the lift off within the phase, no fight once the pull-down is cut
+xreleasegn GN OUTPB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xreleasegp
+xreleasekp KPB OUTNB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xreleasegp
+xreleasekn KNB OUTPB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xreleasegp
 
 * wire estimates
-cwtail TAIL VSS 3f $ wire estimate, tail strap over the quad
-cwfp FP VSS 3f $ wire estimate
-cwfn FN VSS 3f $ wire estimate
-cwsp STARTP VSS 1f $ wire estimate
-cwsn STARTN VSS 1f $ wire estimate
+cwtail TAIL VSS 2f $ wire estimate, tail strap over the quad
+cwtailn TAILN VSS 1f $ wire estimate
+cwfp FP VSS 2f $ wire estimate
+cwfn FN VSS 2f $ wire estimate
+cwep EP VSS 2f $ wire estimate
+cwen EN VSS 2f $ wire estimate
 cwlp LP VSS 1f $ wire estimate
 cwln LN VSS 1f $ wire estimate
 cwckn CKN VSS 2f $ wire estimate
-cwckp CKP VSS 1f $ wire estimate
+cwckp CKP VSS 2f $ wire estimate
 .ends comparator
