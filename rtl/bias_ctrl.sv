@@ -13,79 +13,91 @@ module bias_ctrl (
     output logic GEAR
 );
 
+    // clock tree
+    logic clock;
+    logic clock_n;
+
+    sg13g2_buf_1 clock_buffer (.A(CLK), .X(clock));
+    sg13g2_inv_1 clock_inverter (.A(clock), .Y(clock_n));
+
+    // phase generator
+    // Cross-coupled NOR gates with a delay cell in each feedback path. Each phase rises only
+    // after the other phase has fallen and its delay has passed, so a precharge switch and a
+    // share switch never conduct together.
+    logic precharge;
+    logic share;
+    logic precharge_late;
+    logic share_late;
+
+    sg13g2_nor2_1 precharge_gate (.A(clock_n), .B(share_late), .Y(precharge));
+    sg13g2_nor2_1 share_gate (.A(clock), .B(precharge_late), .Y(share));
+    sg13g2_dlygate4sd1_1 precharge_delay (.A(precharge), .X(precharge_late));
+    sg13g2_dlygate4sd1_1 share_delay (.A(share), .X(share_late));
+
     // frame counter
-    // a ripple counter on falling edges; its decode may pass through other states just after a
-    // falling edge, while every switch that it gates is open
+    // One divider phase and one gear check per 16 decisions. The count runs in Gray code, which
+    // moves one flip-flop a clock.
     logic [3:0] frame;
-    logic [3:0] frame_n;
+    logic [3:0] binary;
+    logic [3:0] binary_next;
+    logic       frame_start;
+    logic       frame_end;
 
-    assign frame_n = ~frame;
-
-    always_ff @(negedge CLK or negedge RST_N)
-        if (!RST_N) frame[0] <= 1'b0;
-        else        frame[0] <= frame_n[0];
-
-    for (genvar k = 1; k <= 3; k++) begin : ripple
-        always_ff @(posedge frame_n[k - 1] or negedge RST_N)
-            if (!RST_N) frame[k] <= 1'b0;
-            else        frame[k] <= frame_n[k];
+    always_comb begin
+        binary[3] = frame[3];
+        for (int k = 2; k >= 0; k--) binary[k] = binary[k + 1] ^ frame[k];
     end
 
-    // late phase
-    // late_low follows the low phase of CLK one storage delay late at both edges: frame[0]
-    // toggles after each falling edge, and rise_phase copies it after each rising edge. Every
-    // switch closes on the late copy and opens on CLK itself, so the precharge and share
-    // switches never overlap.
-    logic rise_phase;
-    logic late_low;
+    assign binary_next = binary + 4'd1;
 
-    always_latch
-        if (!RST_N)   rise_phase = 1'b0;
-        else if (CLK) rise_phase = frame[0];
+    always_ff @(posedge clock_n or negedge RST_N)
+        if (!RST_N) frame <= 4'd0;
+        else        frame <= binary_next ^ (binary_next >> 1);
 
-    assign late_low = rise_phase ^ frame[0];
+    assign frame_start = frame == 4'b0000;
+    assign frame_end   = frame == 4'b1000;
 
     // decision and gear
-    // step_down resets low because the bulk starts at VSS and must first rise. agree counts the
-    // agreeing decisions since the last reversal in a 5-bit shift register with feedback, in which
-    // each stage takes the inverse of the one before. It restarts at 0 on a reversal and runs
-    // through 31 states; AGREE_LAST is its state after 30 steps, so the next agreeing decision is
-    // the 31st. Past that it may wrap, since GEAR then holds until the next reversal.
-    localparam logic [4:0] AGREE_LAST = 5'b01111;
+    // step_down resets low because the bulk starts at VSS and must first rise. The coarse gear
+    // returns when a whole frame of 16 decisions and the frame before it held no reversal, so at
+    // least 32 agreeing decisions precede it (at most 47).
+    logic step_down;
+    logic step_up;
+    logic fine;
+    logic reversal;
+    logic reversed;
+    logic quiet;
+    logic quiet_now;
 
-    logic       step_down;
-    logic [4:0] agree;
-    logic       reversal;
+    assign reversal  = HIGH == step_down;
+    assign quiet_now = ~reversed & ~reversal;
 
-    assign reversal = HIGH == step_down;
+    sg13g2_dfrbp_1 step_register (.CLK(clock_n), .RESET_B(RST_N), .D(~HIGH), .Q(step_down), .Q_N(step_up));
+    sg13g2_dfrbp_1 gear_register (.CLK(clock_n), .RESET_B(RST_N), .Q(fine), .Q_N(GEAR),
+                                  .D(reversal | (fine & ~(frame_end & quiet_now & quiet))));
 
-    always_ff @(negedge CLK or negedge RST_N)
+    always_ff @(posedge clock_n or negedge RST_N)
         if (!RST_N) begin
-            step_down <= 1'b0;
-            agree     <= 5'd0;
-            GEAR      <= 1'b1;
+            reversed <= 1'b0;
+            quiet    <= 1'b0;
+        end else if (frame_end) begin
+            reversed <= 1'b0;
+            quiet    <= quiet_now;
         end else begin
-            step_down <= ~HIGH;
-            agree     <= reversal ? 5'd0 : {~agree[3:0], agree[4] ~^ agree[2]};
-            GEAR      <= ~reversal & (GEAR | agree == AGREE_LAST);
+            reversed <= reversed | reversal;
         end
 
     // switch controls
-    logic high_phase;
-    logic low_phase;
-    logic frame_start;
+    // Each select comes straight from a flip-flop that changes at the falling edge, a delay
+    // cell before the share phase begins. frame_start changes while the precharge phase is low.
+    assign PUMP_PRE   = precharge;
+    assign PAIR_TRACK = share;
 
-    assign high_phase  = CLK & ~late_low;
-    assign low_phase   = ~CLK & late_low;
-    assign frame_start = frame == 4'd0;
-
-    assign PUMP_PRE         = high_phase;
-    assign PAIR_TRACK       = low_phase;
-    assign PUMP_UP_FINE     = low_phase & ~step_down & ~GEAR;
-    assign PUMP_DOWN_FINE   = low_phase & step_down & ~GEAR;
-    assign PUMP_UP_COARSE   = low_phase & ~step_down & GEAR;
-    assign PUMP_DOWN_COARSE = low_phase & step_down & GEAR;
-    assign MID_TRACK        = high_phase & frame_start;
-    assign DIV_EN           = ~low_phase & frame_start;
+    sg13g2_and3_1 up_fine_gate (.A(share), .B(step_up), .C(fine), .X(PUMP_UP_FINE));
+    sg13g2_and3_1 down_fine_gate (.A(share), .B(step_down), .C(fine), .X(PUMP_DOWN_FINE));
+    sg13g2_and3_1 up_coarse_gate (.A(share), .B(step_up), .C(GEAR), .X(PUMP_UP_COARSE));
+    sg13g2_and3_1 down_coarse_gate (.A(share), .B(step_down), .C(GEAR), .X(PUMP_DOWN_COARSE));
+    sg13g2_and2_1 divider_gate (.A(precharge), .B(frame_start), .X(DIV_EN));
+    sg13g2_and2_1 mid_gate (.A(precharge), .B(frame_start), .X(MID_TRACK));
 
 endmodule

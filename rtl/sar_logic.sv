@@ -11,97 +11,119 @@ module sar_logic (
     output logic       DONE
 );
 
+    // clock tree
+    logic clock;
+    logic clock_n;
+
+    sg13g2_buf_1 clock_buffer (.A(CLK), .X(clock));
+    sg13g2_inv_1 clock_inverter (.A(clock), .Y(clock_n));
+
     // frame counter
-    // count_low is open while CLK is low and takes the next clock, count_high copies it at the
-    // rising edge. Both hold the clock number plus one, so that reset (0) is the idle clock 15 and
-    // the first rising edge after reset starts clock 0. count_high is a flip-flop, not a latch:
-    // with two latches in a loop, both are open for a moment at each edge, and the counter then
-    // runs through its adder until the edge has passed.
-    logic [3:0] count_low;
-    logic [3:0] count_high;
+    // The count runs in Gray code, so exactly one flip-flop changes at each rising edge and a
+    // single gate that decodes it cannot glitch. Reset holds clock 0, so the first frame tracks
+    // from reset until the rising edge that starts clock 4.
+    function automatic logic [3:0] gray(input logic [3:0] number);
+        gray = number ^ (number >> 1);
+    endfunction
 
-    always_latch
-        if (!RST_N)    count_low = 4'd0;
-        else if (!CLK) count_low = count_high + 4'd1;
+    logic [3:0] count;
+    logic [3:0] binary;
 
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) count_high <= 4'd0;
-        else        count_high <= count_low;
+    always_comb begin
+        binary[3] = count[3];
+        for (int k = 2; k >= 0; k--) binary[k] = binary[k + 1] ^ count[k];
+    end
 
-    // the clock whose high phase is running or comes next; it changes only at falling edges
-    logic [3:0] clock_index;
+    always_ff @(posedge clock or negedge RST_N)
+        if (!RST_N) count <= 4'd0;
+        else        count <= gray(binary + 4'd1);
 
-    assign clock_index = count_low - 4'd1;
+    function automatic logic in_clocks(input logic [3:0] state, input integer first, input integer last);
+        in_clocks = 1'b0;
+        for (integer n = 0; n < 16; n++)
+            if (n >= first && n <= last && state == gray(4'(n))) in_clocks = 1'b1;
+    endfunction
 
-    // sequence
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) SAMPLE <= 1'b1;
-        else        SAMPLE <= clock_index <= 4'd3;
+    // sample and done
+    // clocks 0 to 3 are gray codes 00xx and clock 14 is 1001
+    logic count_3_n;
+    logic count_0_n;
 
-    always_latch
-        if (!RST_N)   DONE = 1'b0;
-        else if (CLK) DONE = clock_index == 4'd14;
+    sg13g2_nor2_1 sample_gate (.A(count[3]), .B(count[2]), .Y(SAMPLE));
+    sg13g2_inv_1 count_3_inverter (.A(count[3]), .Y(count_3_n));
+    sg13g2_inv_1 count_0_inverter (.A(count[0]), .Y(count_0_n));
+    sg13g2_nor4_1 done_gate (.A(count_3_n), .B(count[2]), .C(count[1]), .D(count_0_n), .Y(DONE));
 
-    clock_gate compare_gate (
-        .CLK (CLK),
-        .EN  (clock_index >= 4'd4 && clock_index <= 4'd13),
-        .GCLK(CK_CMP)
-    );
+    // clock gates
+    // Each enable is decoded from the counter, which moves one clock-to-output delay after the
+    // rising edge. A gate on clock is open while CLK is low and has closed by then. A gate on
+    // clock_n is open while CLK is high, when its output is held low, and closes at the falling
+    // edge with the enable settled for half a clock.
+    logic compare_enable;
+    logic output_enable;
+    logic first_enable;
+    logic middle_enable;
+    logic last_enable;
+    logic first_clock;
+    logic middle_clock;
+    logic last_clock;
+    logic output_clock;
+
+    assign compare_enable = in_clocks(count, 3, 12);
+    assign output_enable  = count == gray(4'd13);
+    assign first_enable   = in_clocks(count, 4, 6) || count == gray(4'd14);
+    assign middle_enable  = in_clocks(count, 7, 9) || count == gray(4'd14);
+    assign last_enable    = in_clocks(count, 10, 14);
+
+    sg13g2_lgcp_1 compare_gate (.CLK(clock), .GATE(compare_enable), .GCLK(CK_CMP));
+    sg13g2_lgcp_1 output_gate (.CLK(clock), .GATE(output_enable), .GCLK(output_clock));
+    sg13g2_lgcp_1 first_gate (.CLK(clock_n), .GATE(first_enable), .GCLK(first_clock));
+    sg13g2_lgcp_1 middle_gate (.CLK(clock_n), .GATE(middle_enable), .GCLK(middle_clock));
+    sg13g2_lgcp_1 last_gate (.CLK(clock_n), .GATE(last_enable), .GCLK(last_clock));
 
     // decisions
-    // decisions[j] is DOUT[j], taken in clock 13 - j by a latch open for that clock's high phase.
-    // A decision is CMP_P alone, so an unresolved compare with both outputs low is a 0. The
-    // latches are reset because the DAC lines may glitch at a falling edge before the first frame
-    // has written them, and a glitch must not show an unknown bit.
-    logic       decision;
-    logic [9:0] decisions;
+    // A decision is CMP_P alone, so an unresolved compare with both outputs low is a 0. DAC bit
+    // k takes decision k + 1 at the falling edge that ends clock 12 - k and is cleared at the
+    // falling edge that ends clock 14. Bits 8 to 6, 5 to 3 and 2 to 0 each have a clock gate,
+    // and the last gate also takes the last decision.
+    logic decision;
+    logic last_decision;
 
     assign decision = CMP_P;
 
-    for (genvar j = 0; j <= 9; j++) begin : store
-        localparam logic [3:0] CLOCK = 4'(13 - j);
+    for (genvar k = 0; k <= 8; k++) begin : dac_bit
+        localparam logic [3:0] DECIDE = gray(4'(12 - k));
 
-        logic capture;
+        logic bit_clock;
 
-        clock_gate capture_gate (
-            .CLK (CLK),
-            .EN  (clock_index == CLOCK),
-            .GCLK(capture)
-        );
+        if (k >= 6) begin : first
+            assign bit_clock = first_clock;
+        end else if (k >= 3) begin : middle
+            assign bit_clock = middle_clock;
+        end else begin : last
+            assign bit_clock = last_clock;
+        end
 
-        always_latch
-            if (!RST_N)       decisions[j] = 1'b0;
-            else if (capture) decisions[j] = decision;
+        always_ff @(posedge bit_clock or negedge RST_N)
+            if (!RST_N) begin
+                DAC_P[k] <= 1'b0;
+                DAC_N[k] <= 1'b0;
+            end else if (count == DECIDE) begin
+                DAC_P[k] <= decision;
+                DAC_N[k] <= ~decision;
+            end else if (count == gray(4'd14)) begin
+                DAC_P[k] <= 1'b0;
+                DAC_N[k] <= 1'b0;
+            end
     end
 
-    // DAC lines
-    // a bit drives its plates from the falling edge that ends its decision to the falling edge
-    // that ends clock 14. Its decision latch is open only while the bit is still masked, and
-    // clock_index changes only at falling edges, so a DAC line can glitch only at a falling edge
-    // of CLK, where the DAC is meant to change and the comparator is in reset.
-    for (genvar k = 0; k <= 8; k++) begin : drive
-        localparam logic [3:0] FIRST = 4'(13 - k);
+    always_ff @(posedge last_clock or negedge RST_N)
+        if (!RST_N)                  last_decision <= 1'b0;
+        else if (count == gray(4'd13)) last_decision <= decision;
 
-        logic decided;
-
-        assign decided  = clock_index >= FIRST && clock_index <= 4'd14;
-        assign DAC_P[k] = decided & decisions[k + 1];
-        assign DAC_N[k] = decided & ~decisions[k + 1];
-    end
-
-    // output word
-    // the latches are open for the high phase of clock 14, after the last decision, and hold
-    // the word until the next clock 14
-    logic output_clock;
-
-    clock_gate output_gate (
-        .CLK (CLK),
-        .EN  (clock_index == 4'd14),
-        .GCLK(output_clock)
-    );
-
-    always_latch
-        if (!RST_N)             DOUT = 10'd0;
-        else if (output_clock) DOUT = decisions;
+    // output word, taken at the rising edge that starts clock 14
+    always_ff @(posedge output_clock or negedge RST_N)
+        if (!RST_N) DOUT <= 10'd0;
+        else        DOUT <= {DAC_P, last_decision};
 
 endmodule

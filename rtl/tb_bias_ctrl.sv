@@ -2,11 +2,11 @@
 
 module tb_bias_ctrl;
 
-    localparam real PERIOD      = 12500.0;
-    localparam real CB          = 2.0e-12;
-    localparam real C_FINE      = 5.0e-15;
-    localparam real C_COARSE    = 80.0e-15;
-    localparam int  SETTLE_MAX  = 160;
+    localparam real PERIOD       = 12500.0;
+    localparam real CB           = 2.0e-12;
+    localparam real C_FINE       = 5.0e-15;
+    localparam real C_COARSE     = 80.0e-15;
+    localparam int  SETTLE_MAX   = 160;
     localparam int  AGREE_COARSE = 32;
 
     logic CLK = 1'b0;
@@ -19,20 +19,9 @@ module tb_bias_ctrl;
 
     real gain;
     real vb0;
+    real tau;
     int  clocks;
     real band;
-
-    // the real-number replica works in units of VDD, with VMID at exactly one half
-    real vb = 0.0;
-    real vrep;
-
-    function automatic real replica(real bulk);
-        real value;
-        value = 0.5 - gain * (bulk - vb0);
-        if (value < 0.0) value = 0.0;
-        if (value > 1.0) value = 1.0;
-        return value;
-    endfunction
 
     function automatic real number_arg(string name);
         string text;
@@ -47,9 +36,10 @@ module tb_bias_ctrl;
     initial begin
         gain   = number_arg("gain");
         vb0    = number_arg("vb0");
+        tau    = number_arg("tau");
         clocks = int'(number_arg("clocks"));
         band   = number_arg("band");
-        if (gain <= 0.0 || vb0 <= 0.0 || vb0 >= 1.0 || clocks < 2 * SETTLE_MAX || band <= 0.0)
+        if (gain <= 0.0 || vb0 <= 0.0 || vb0 >= 1.0 || tau < 0.0 || clocks < 2 * SETTLE_MAX || band <= 0.0)
             $fatal(1, "argument out of range");
     end
 
@@ -60,6 +50,37 @@ module tb_bias_ctrl;
         #(PERIOD * 0.3) RST_N = 1'b1;
     end
 
+    // replica
+    // Units of VDD, with VMID at exactly one half. VREP moves towards its static value with a
+    // first-order lag of time constant tau (in us), so a bulk step shows at the next compare only
+    // in part when tau is not small against the low phase.
+    real vb = 0.0;
+    real vrep_start = 1.0;
+    real vrep_target = 1.0;
+    realtime step_time = 0.0;
+
+    function automatic real replica(real bulk);
+        real value;
+        value = 0.5 - gain * (bulk - vb0);
+        if (value < 0.0) value = 0.0;
+        if (value > 1.0) value = 1.0;
+        return value;
+    endfunction
+
+    function automatic real vrep_now();
+        if (tau == 0.0) return vrep_target;
+        return vrep_target + (vrep_start - vrep_target) * $exp(-($realtime - step_time) / (1000.0 * tau));
+    endfunction
+
+    task automatic move_bulk(real level, real cap);
+        vrep_start  = vrep_now();
+        vb          = (CB * vb + cap * level) / (CB + cap);
+        vrep_target = replica(vb);
+        step_time   = $realtime;
+    endtask
+
+    initial vrep_target = replica(0.0);
+
     // unknown outputs
     int unknowns = 0;
 
@@ -69,16 +90,11 @@ module tb_bias_ctrl;
             unknowns++;
 
     // pump capacitors
-    logic charged_up_fine, charged_down_fine, charged_up_coarse, charged_down_coarse;
-    int   overlaps = 0;
+    logic charged_up_fine = 1'b0;
+    logic charged_down_fine = 1'b0;
+    logic charged_up_coarse = 1'b0;
+    logic charged_down_coarse = 1'b0;
     int   uncharged_shares = 0;
-
-    initial begin
-        charged_up_fine = 1'b0;
-        charged_down_fine = 1'b0;
-        charged_up_coarse = 1'b0;
-        charged_down_coarse = 1'b0;
-    end
 
     always @(posedge PUMP_PRE) begin
         charged_up_fine <= 1'b1;
@@ -87,28 +103,43 @@ module tb_bias_ctrl;
         charged_down_coarse <= 1'b1;
     end
 
-    function automatic real share(real bulk, real cap, real level);
-        return (CB * bulk + cap * level) / (CB + cap);
-    endfunction
-
-    always @(posedge PUMP_UP_FINE) begin
+    always @(posedge PUMP_UP_FINE) if (RST_N) begin
         if (!charged_up_fine) uncharged_shares++;
-        else vb = share(vb, C_FINE, 1.0);
+        else move_bulk(1.0, C_FINE);
         charged_up_fine <= 1'b0;
     end
 
-    always @(posedge PUMP_DOWN_FINE) begin
+    always @(posedge PUMP_DOWN_FINE) if (RST_N) begin
         if (!charged_down_fine) uncharged_shares++;
-        else vb = share(vb, C_FINE, 0.0);
+        else move_bulk(0.0, C_FINE);
         charged_down_fine <= 1'b0;
     end
 
     // break before make
-    always @* begin
-        if (RST_N && (PUMP_PRE + PUMP_UP_FINE + PUMP_DOWN_FINE + PUMP_UP_COARSE + PUMP_DOWN_COARSE > 1))
+    int overlaps = 0;
+
+    always @* if (RST_N) begin
+        if (PUMP_PRE + PUMP_UP_FINE + PUMP_DOWN_FINE + PUMP_UP_COARSE + PUMP_DOWN_COARSE > 1)
             overlaps++;
-        if (PAIR_TRACK && PUMP_PRE)
+        if (PAIR_TRACK && (PUMP_PRE || MID_TRACK))
             overlaps++;
+        if ((MID_TRACK || DIV_EN) && (PAIR_TRACK || PUMP_UP_FINE || PUMP_DOWN_FINE || PUMP_UP_COARSE || PUMP_DOWN_COARSE))
+            overlaps++;
+    end
+
+    // divider, one phase per 16 clocks
+    int divider_phases = 0;
+    int divider_errors = 0;
+    int clock_count = 0;
+
+    always @(posedge MID_TRACK) divider_phases++;
+
+    always @(posedge CLK) if (RST_N) begin
+        clock_count++;
+        if (clock_count % 16 == 0) begin
+            if (divider_phases != 1) divider_errors++;
+            divider_phases = 0;
+        end
     end
 
     // decisions
@@ -119,21 +150,24 @@ module tb_bias_ctrl;
     int  up_steps_before_reversal = 0;
     int  coarse_violations = 0;
     int  coarse_steps_after_reversal = 0;
+    int  coarse_in_window = 0;
+    int  longest_run = 0;
 
-    always @(posedge PUMP_UP_COARSE or posedge PUMP_DOWN_COARSE) begin
+    always @(posedge PUMP_UP_COARSE or posedge PUMP_DOWN_COARSE) if (RST_N) begin
         if (reversed) begin
             coarse_steps_after_reversal++;
             if (run < AGREE_COARSE) coarse_violations++;
+            if (decisions > clocks - SETTLE_MAX) coarse_in_window++;
         end else if (PUMP_UP_COARSE) begin
             up_steps_before_reversal++;
         end
         if (PUMP_UP_COARSE) begin
             if (!charged_up_coarse) uncharged_shares++;
-            else vb = share(vb, C_COARSE, 1.0);
+            else move_bulk(1.0, C_COARSE);
             charged_up_coarse <= 1'b0;
         end else begin
             if (!charged_down_coarse) uncharged_shares++;
-            else vb = share(vb, C_COARSE, 0.0);
+            else move_bulk(0.0, C_COARSE);
             charged_down_coarse <= 1'b0;
         end
     end
@@ -145,24 +179,34 @@ module tb_bias_ctrl;
         end else begin
             run++;
         end
+        if (decisions > clocks - SETTLE_MAX && run > longest_run) longest_run = run;
         last_decision = HIGH;
         decisions++;
     end
 
     // bias comparator
-    // VREP is sampled at each compare and the decision arrives within the high phase.
+    // The pair holds VREP from the end of the track phase, and the decision arrives within the
+    // precharge phase that follows.
+    real sampled = 1.0;
     int  compare = 0;
     int  last_outside = 0;
     real worst = 0.0;
+    real vb_low = 1.0;
+    real vb_high = 0.0;
     real error;
 
-    always @(posedge PUMP_PRE) begin
-        vrep = replica(vb);
+    always @(negedge PAIR_TRACK) if (RST_N) sampled = vrep_now();
+
+    always @(posedge PUMP_PRE) if (RST_N) begin
         compare++;
-        error = vrep > 0.5 ? vrep - 0.5 : 0.5 - vrep;
+        error = sampled > 0.5 ? sampled - 0.5 : 0.5 - sampled;
         if (error > band) last_outside = compare;
-        if (compare > clocks - SETTLE_MAX && error > worst) worst = error;
-        #(PERIOD / 8) HIGH = vrep > 0.5;
+        if (compare > clocks - SETTLE_MAX) begin
+            if (error > worst) worst = error;
+            if (vb < vb_low) vb_low = vb;
+            if (vb > vb_high) vb_high = vb;
+        end
+        #(PERIOD / 8) HIGH = sampled > 0.5;
     end
 
     // summary
@@ -172,17 +216,22 @@ module tb_bias_ctrl;
         repeat (clocks) @(posedge CLK);
         #(PERIOD / 4);
         failed = last_outside > SETTLE_MAX || overlaps != 0 || uncharged_shares != 0 || unknowns != 0
-                 || coarse_violations != 0 || !reversed;
+                 || coarse_violations != 0 || divider_errors != 0 || !reversed;
         $display("gain = %0.3f", gain);
         $display("vb0 = %0.3f", vb0);
+        $display("tau_us = %0.3f", tau);
         $display("settle_clocks = %0d", last_outside);
         $display("worst_error_pct = %0.3f", 100.0 * worst);
         $display("final_vb = %0.5f", vb);
+        $display("vb_swing_pct = %0.3f", 100.0 * (vb_high - vb_low));
+        $display("longest_run = %0d", longest_run);
+        $display("coarse_in_window = %0d", coarse_in_window);
         $display("up_steps_before_reversal = %0d", up_steps_before_reversal);
         $display("coarse_steps_after_reversal = %0d", coarse_steps_after_reversal);
         $display("coarse_violations = %0d", coarse_violations);
         $display("overlaps = %0d", overlaps);
         $display("uncharged_shares = %0d", uncharged_shares);
+        $display("divider_errors = %0d", divider_errors);
         $display("unknown_outputs = %0d", unknowns);
         if (failed) $fatal(1, "result = FAIL");
         $display("result = PASS");

@@ -76,8 +76,12 @@ module tb_sar_logic;
     int errors = 0;
     int unknown_outputs = 0;
     int frames_checked = 0;
-    int clock_number = -1;
+    int clock_number = 0;
     int compare_edges = 0;
+    int done_pulses = 0;
+    int sample_falls = 0;
+    realtime clock_rise = 0.0;
+    realtime sample_fall = -1.0;
     logic [9:0] expected_code;
 
     task automatic fail(string message);
@@ -94,30 +98,53 @@ module tb_sar_logic;
     always @(negedge CK_CMP)
         if (RST_N === 1'b1 && CLK !== 1'b0) fail("CK_CMP fell while CLK was high");
 
+    always @(posedge DONE)
+        if (RST_N === 1'b1) done_pulses++;
+
+    always @(negedge SAMPLE)
+        if (RST_N === 1'b1) begin
+            sample_falls++;
+            sample_fall = $realtime;
+        end
+
     always @(CLK or SAMPLE or CK_CMP or DAC_P or DAC_N or DOUT or DONE)
         if ($time > 2 && $isunknown({SAMPLE, CK_CMP, DAC_P, DAC_N, DOUT, DONE})) begin
             unknown_outputs++;
             if (unknown_outputs <= 5) $display("FAIL t=%0t: an output is unknown", $time);
         end
 
+    // reset holds clock 0 of the first frame, and each rising edge starts the next clock
+    task automatic start_frame();
+        vin = inputs[(clock_number / 16) % FRAMES];
+        expected_code = ideal_code(vin) + expect_offset;
+    endtask
+
     // mid-high: track state, compare clock, output word
     always @(posedge CLK) begin
         if (RST_N === 1'b1) begin
             clock_number++;
+            clock_rise = $realtime;
             if (clock_number % 16 == 0) begin
-                if (clock_number > 0 && compare_edges != 10)
+                if (compare_edges != 10)
                     fail($sformatf("%0d compare edges in the frame, 10 expected", compare_edges));
+                if (done_pulses != 1)
+                    fail($sformatf("%0d DONE pulses in the frame, 1 expected", done_pulses));
+                if (sample_falls != 1)
+                    fail($sformatf("SAMPLE fell %0d times in the frame, once expected", sample_falls));
                 compare_edges = 0;
-                vin = inputs[(clock_number / 16) % FRAMES];
-                expected_code = ideal_code(vin) + expect_offset;
+                done_pulses = 0;
+                sample_falls = 0;
+                start_frame();
             end
             #(PERIOD / 4.0);
-            check_high(clock_number % 16);
+            if (RST_N === 1'b1 && clock_number >= 0) check_high(clock_number % 16);
         end
     end
 
     task automatic check_high(int index);
         if (SAMPLE !== (index <= 3)) fail($sformatf("SAMPLE is %b", SAMPLE));
+        if (index == 4 && (sample_fall < clock_rise || sample_fall > clock_rise + 10.0))
+            fail("SAMPLE did not fall at the start of clock 4");
         if (CK_CMP !== (index >= 4 && index <= 13)) fail($sformatf("CK_CMP is %b in the high phase", CK_CMP));
         if (index <= 4 && (DAC_P !== 9'd0 || DAC_N !== 9'd0)) fail("a DAC bit is set before the first decision");
         if ((DAC_P & DAC_N) !== 9'd0) fail("a bit is set on both sides");
@@ -159,12 +186,16 @@ module tb_sar_logic;
     initial begin
         #1;
         RST_N = 1'b0;
+        start_frame();
         #(3.3 * PERIOD);
         RST_N = 1'b1;
         #(16.0 * PERIOD * 2 + 7.2 * PERIOD);
         RST_N = 1'b0;
-        clock_number = -1;
+        clock_number = 0;
         compare_edges = 0;
+        done_pulses = 0;
+        sample_falls = 0;
+        start_frame();
         #(2.0 * PERIOD);
         if (SAMPLE !== 1'b1 || DONE !== 1'b0 || DAC_P !== 9'd0 || DAC_N !== 9'd0 || DOUT !== 10'd0 || CK_CMP !== 1'b0)
             fail("outputs are not at their reset values");

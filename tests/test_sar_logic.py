@@ -4,25 +4,27 @@ from pathlib import Path
 
 import pytest
 
-from kit_cells import KIT, netlist_devices, run_vvp
+from kit_cells import kit_models, netlist_devices, run_vvp
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "rtl" / "tb_sar_logic.sv"
-RTL = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "clock_gate.sv"]
+RTL = [ROOT / "rtl" / "sar_logic.sv"]
 NETLIST = ROOT / "build" / "logic" / "sar_logic.v"
 SPICE_NETLIST = ROOT / "build" / "logic" / "sar_logic.spice"
-KIT_VERILOG = KIT / "verilog"
-DEVICE_BUDGET = 1000
+DEVICE_BUDGET = 2000
 
 
-def compile_bench(directory, sources, *options):
+def compile_bench(directory, sources):
+    # the RTL places kit cells by name, so both runs read the kit's models; their timing checks
+    # use specify constructs that iverilog rejects, so they are left out
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed")
     for source in sources:
         if not source.is_file():
             pytest.fail(f"{source} is missing; the gate-level run needs make logic first")
     image = directory / "tb_sar_logic.vvp"
-    subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), str(BENCH), *map(str, sources)],
+    subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(image), str(BENCH),
+                    *map(str, sources), *map(str, kit_models(directory))],
                    check=True, capture_output=True, text=True)
     return image
 
@@ -60,15 +62,13 @@ def test_bench_fails_on_an_inverted_decision(tmp_path):
     assert broken != source
     mutant = tmp_path / "sar_logic.sv"
     mutant.write_text(broken)
-    image = compile_bench(tmp_path, [mutant, RTL[1]])
+    image = compile_bench(tmp_path, [mutant])
     result, figures = run(image)
     assert figures.get("result") == "FAIL", result.stdout
 
 
 def test_gate_netlist_converts_every_input(tmp_path):
-    # the kit's timing checks use specify constructs that iverilog rejects, so they are left out
-    sources = [NETLIST, KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
-    image = compile_bench(tmp_path, sources, "-gno-specify")
+    image = compile_bench(tmp_path, [NETLIST])
     result, figures = run(image)
     assert passes(result, figures), result.stdout + result.stderr
     assert int(figures["frames_checked"]) >= 21
