@@ -3,6 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT_VA := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a
 KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 PARTITION := build/partition
@@ -13,7 +14,7 @@ LOGIC := sar_logic bias_ctrl
 sar_logic_SOURCES := rtl/sar_logic.sv
 bias_ctrl_SOURCES := rtl/bias_ctrl.sv
 
-.PHONY: all logic test signoff adc check clean partition-model standin dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop block-runs
+.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop block-runs
 .SECONDARY:
 
 all: logic
@@ -46,10 +47,11 @@ test: logic
 signoff: logic
 	signoff run signoff/adc.toml
 
-check: test partition-model
+check: test partition-model layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/adc.toml
+	signoff run signoff/core.toml
 	$(PYTHON) bench/standin.py
 
 # block runs outside the sign-off, results recorded in doc/block_runs.md
@@ -71,6 +73,15 @@ bias-ctrl-loop: logic
 	$(PYTHON) -m pytest -q tests/test_bias_ctrl.py
 
 block-runs: dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop
+
+# drawn core, and its picture for the documents
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py spice/comparator.spice spice/bias_gen.spice spice/core_inv.spice spice/core.spice
+	$(LAYOUT_PYTHON) layout/core.py
+
+layout-picture:
+	$(LAYOUT_PYTHON) layout/core.py --png
 
 # rebuilt partition model
 # The kit's PSP 103.6 source with the gate-channel current's source/drain partition held at its

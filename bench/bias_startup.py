@@ -19,8 +19,8 @@ BAND = 0.08
 WINDOW = 0.6e-3
 DECISION_WINDOW = 6.25e-6
 
-# largest step at which halving it moved no figure (doc/block_runs.md)
-MAX_STEP = "50n"
+# the step of the dc frame, at which halving it moved no figure of the logic (doc/block_runs.md)
+MAX_STEP = "20n"
 
 
 def deck():
@@ -48,17 +48,19 @@ def figures(waves, vddl):
     if not np.all(np.isfinite(np.column_stack([vdd, vrep, vb, clock, high, clock_bar, out1, out2]))):
         raise ValueError("waveforms hold non-finite values")
 
-    # settled once the replica stays inside its band, and the run must hold the window after that
+    # settled once the replica stays inside its band for the window; a run that ends before that
+    # has not settled, and its figures are taken over its last window
     error = np.abs(vrep - vdd / 2) / (vdd + 1e-6)
     outside = np.nonzero(error > BAND)[0]
     if outside.size == 0:
         raise ValueError("replica never outside its band, so the ramp is missing")
-    if outside[-1] == len(time) - 1:
-        raise ValueError(f"replica still outside its band at the end of the run ({time[-1] * 1e3:.3f} ms)")
-    settled = float(time[outside[-1] + 1])
-    if time[-1] - settled < WINDOW * 0.999:
-        raise ValueError(f"run ends {(time[-1] - settled) * 1e3:.3f} ms after settling, short of the window")
-    window = time >= settled
+    settled = float(time[min(outside[-1] + 1, len(time) - 1)])
+    held = time[-1] - settled >= WINDOW * 0.999
+    if not held:
+        settled = float(time[-1])
+    window = time >= (settled if held else time[-1] - WINDOW)
+    if time[-1] < RAMP + WINDOW:
+        raise ValueError(f"run ends at {time[-1] * 1e3:.3f} ms, before a window after the ramp")
 
     # the captured level of HIGH on the ramp, at the falling edges where bias_ctrl takes it
     captures = crossings(time, clock, vddl / 2, rising=False)
@@ -70,7 +72,7 @@ def figures(waves, vddl):
 
     level = float(np.median(vdd[window])) / 2
     starts = crossings(time, clock_bar, level, rising=False)
-    starts = starts[starts >= settled]
+    starts = starts[starts >= time[window][0]]
     if starts.size < 10:
         raise ValueError(f"only {starts.size} compares after settling")
     rises = [crossings(time, out, level, rising=True) for out in (out1, out2)]
@@ -94,6 +96,7 @@ def figures(waves, vddl):
     return {
         "replica_error_pct": 100 * float(error[window].max()),
         "settle_ms": 1e3 * settled,
+        "band_held": float(held),
         "vb0_v": float(np.trapezoid(vb[window], time[window]) / (time[window][-1] - time[window][0])),
         "vb0_share": float(np.mean(vb[window]) / (2 * level)),
         "vrep_kick_pct": 100 * max(kicks) / (2 * level),

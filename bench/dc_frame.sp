@@ -39,6 +39,11 @@ cinn vinn 0 1p
 .ic v(xadc.xcore.xbias.fu)={vdd} v(xadc.xcore.xbias.cu)={vdd} v(xadc.xcore.xbias.fd)=0 v(xadc.xcore.xbias.cd)=0
 .ic v(xadc.xcore.xbias.srep)={vdd/2} v(xadc.xcore.xbias.smid)={vdd/2}
 
+* the shifters' keepers make their output stages bistable, so they start in the state of a low input
+.ic v(xadc.xshiftp.a)={vddl} v(xadc.xshiftp.b)={vddl-0.4} v(xadc.xshiftp.k)={vddl} v(xadc.xshiftp.c)=0 v(xadc.xshiftp.inb)={vdd}
+.ic v(xadc.xshiftn.a)={vddl} v(xadc.xshiftn.b)={vddl-0.4} v(xadc.xshiftn.k)={vddl} v(xadc.xshiftn.c)=0 v(xadc.xshiftn.inb)={vdd}
+.ic v(xadc.xshiftb.a)={vddl} v(xadc.xshiftb.b)={vddl-0.4} v(xadc.xshiftb.k)={vddl} v(xadc.xshiftb.c)=0 v(xadc.xshiftb.inb)={vdd}
+
 .save v(vdd) v(vddl) v(clks) i(vdd) i(vddl) i(vclk) v(done)
 .save v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 .save v(xadc.sample) v(xadc.ck_cmp) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.vrep) v(xadc.vb) v(clk)

@@ -21,6 +21,9 @@ FIRST_EDGE = 5e-6
 DECISIONS = 10
 DECK = ROOT / "bench" / "dc_frame.sp"
 
+# reset holds clock 0 of the first frame, and the first rising edge starts its clock 1
+FIRST_FRAME = FIRST_EDGE - PERIOD
+
 # Reset puts bias_ctrl in coarse gear, so the loop leaves the balance point by one coarse step
 # and walks back in fine steps. Each run therefore starts with a lead-in frame that is not
 # measured, and then converts RUN_FRAMES inputs.
@@ -63,6 +66,7 @@ class Runner:
         self.failed = threading.Event()
         self.lock = threading.Lock()
         self.running = set()
+        self.cpu = 0.0
 
     def run(self, deck, folder):
         if self.failed.is_set():
@@ -71,9 +75,12 @@ class Runner:
             process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             with self.lock:
                 self.running.add(process)
-            code = process.wait()
+            _, status, usage = os.wait4(process.pid, 0)
+            code = os.waitstatus_to_exitcode(status)
+            process.returncode = code
             with self.lock:
                 self.running.discard(process)
+                self.cpu += usage.ru_utime + usage.ru_stime
         text = (folder / "run.log").read_text(errors="replace")
         if self.failed.is_set():
             raise FrameError("stopped, an earlier run failed")
@@ -117,7 +124,7 @@ def input_source(name, codes, vdd, sign):
     points = []
     for index, code in enumerate(levels):
         level = vdd / 2 + sign * (code - 511.5) * vdd / 1024
-        start = FIRST_EDGE + index * FRAME
+        start = FIRST_FRAME + index * FRAME
         points.append(f"{0 if index == 0 else start + 1e-9:.9g} {level:.9g} {start + FRAME:.9g} {level:.9g}")
     return f"{name} {name[1:]} 0 pwl(" + " ".join(points) + ")"
 
@@ -125,7 +132,7 @@ def input_source(name, codes, vdd, sign):
 def frame_deck(codes, vb0, vdd):
     header, netlist = includes()
     title, body = DECK.read_text().split("\n", 1)
-    stop = FIRST_EDGE + (len(codes) + 1) * FRAME + 1e-6
+    stop = FIRST_FRAME + (len(codes) + 1) * FRAME + 1e-6
     lines = [
         title,
         f".include {header}",
@@ -283,6 +290,7 @@ def main():
     print(f"replica_worst_pct = {max(frame['replica_pct'] for frame in frames):.3f}")
     print(f"quiet_logic_na = {1e9 * max(frame['quiet'] for frame in frames):.3f}")
     print(f"sample_fall_ns = {1e9 * max(frame['sample_fall'] for frame in frames):.2f}")
+    print(f"cpu_s = {runner.cpu:.0f}")
     return 0
 
 

@@ -109,11 +109,13 @@ def run_command(config, bench, corner, seed, folder, threads):
     env["SIGNOFF_HEADER"] = str(folder / "header.spice")
     env["SIGNOFF_NETLIST"] = str(folder / "netlist.spice")
     env["BENCH_THREADS"] = str(threads)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(bench["command"], shell=True, cwd=ROOT, env=env, stdout=subprocess.PIPE,
-                                stderr=log, text=True)
-    (folder / "figures.txt").write_text(result.stdout)
-    return result.returncode, figures(result.stdout)
+    with open(folder / "command.log", "w") as log, open(folder / "figures.txt", "w") as out:
+        process = subprocess.Popen(bench["command"], shell=True, cwd=ROOT, env=env, stdout=out, stderr=log)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    values = figures((folder / "figures.txt").read_text())
+    values["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return process.returncode, values
 
 
 def run_agreement(config, corner, folder, model_dir):
@@ -213,6 +215,8 @@ def main():
     # each figure against its row
     for (bench, name, seed), (code, values) in sorted(outcomes.items(), key=lambda item: str(item[0])):
         where = name if seed is None else f"{name} sample {seed}"
+        cpu = values.pop("cpu_s", 0.0)
+        print(f"{LABEL}: {bench} at {where} took {cpu:.0f} s of CPU")
         if code:
             print(f"{LABEL}: {bench} at {where} failed (exit {code}), see {out / bench}")
         for row in runs[(bench, name, seed)]:
