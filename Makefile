@@ -52,7 +52,7 @@ check: test partition-model layout
 	@cat signoff/pending
 	signoff run signoff/adc.toml
 	signoff run signoff/core.toml
-	$(PYTHON) bench/standin.py
+	$(PYTHON) bench/standin.py --corner tt
 
 # block runs outside the sign-off, results recorded in doc/block_runs.md
 CORNERS := tt ss_cold ff_hot
@@ -103,7 +103,8 @@ $(PARTITION)/.spiceinit: $(PARTITION)/psp103.osdi
 	  'osdi $(abspath $(PARTITION))/psp103.osdi' 'osdi $(KIT_OSDI)/psp103_nqs.osdi' \
 	  'osdi $(KIT_OSDI)/r3_cmc.osdi' 'osdi $(KIT_OSDI)/mosvar.osdi' > $@
 
-# rows whose benches carry kit logic cells, on the rebuilt partition model at the lock's corners and samples
+# rows whose benches carry kit logic cells, on the rebuilt partition model at the lock's corners and
+# samples; CI runs the typical corner only, since the whole set takes about 15 CPU-hours
 standin: logic partition-model
 	$(PYTHON) bench/standin.py
 

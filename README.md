@@ -2,7 +2,7 @@
 
 handsensor-sar is a 10-bit, 5 kS/s fully differential SAR ADC for IHP SG13G2. Its analog core runs in weak inversion straight from an energy harvester's rail of 0.30 to 0.45 V, beside the chip's always-on logic rail of 1.08 to 1.32 V. A dynamic PMOS n-well bias generator keeps the core's NMOS and PMOS strengths equal over process, supply and temperature. It compares a replica inverter's output with VDD/2 on every clock and steps the shared PMOS bulk node VB by charge sharing. The sampling switches, capacitor DAC, DAC drivers, comparator, level shifters and bias generator are hand-written SPICE on sg13_lv devices, cap_cmim and rppd. The SAR sequencer and the bias loop's control are SystemVerilog, synthesized to sg13g2_stdcell and simulated in ngspice on the kit's cell netlists.
 
-This release is a first cut on transistors. Every block exists and simulates on its own bench, but the whole converter does not yet complete a conversion in ngspice (see Results).
+The logic is synchronous flip-flop logic with kit clock gates, and the comparator decides the MSB on an nmos path and every later bit on a pmos path. The kit's MOS model stops ngspice on every bench that carries the kit's logic cells, so the rows of those benches are judged on a stand-in: the same bench code on a partition model rebuilt from the kit's own PSP 103.6 source (`make partition-model`), which changes no static current. While such a 'tool:' row stands in signoff/pending, no release is cut.
 
 ## Block diagram
 
@@ -32,24 +32,22 @@ This release is a first cut on transistors. Every block exists and simulates on 
 
 ## Results
 
-Figures come from the sign-off run of `make check` on the schematic netlists (spice/*.spice with estimated wire loads and the synthesized logic in build/logic), or from the block runs listed in doc/block_runs.md. Corners are tt (0.35 V, 1.2 V, 27 C), ss_cold (0.30 V, 1.08 V, 0 C, passives wcs) and ff_hot (0.45 V, 1.32 V, 70 C, passives bcs).
+Figures come from the sign-off run of `make check` on the schematic netlists (spice/*.spice with estimated wire loads and the synthesized logic in build/logic), from the stand-in on the rebuilt partition model, or from the block runs in doc/block_runs.md and doc/crossings.md. Corners are tt (0.35 V, 1.2 V, 27 C), ss_cold (0.30 V, 1.08 V, 0 C, passives wcs) and ff_hot (0.45 V, 1.32 V, 70 C, passives bcs).
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| dc_typical | 2 LSB | not measured | dc_sweep, tt, schematic: ngspice stops at the first conversion edge |
-| dc_corners | 3 LSB | not measured | dc_sweep, tt, ss_cold, ff_hot, schematic: as above |
-| dc_monotonic | 0 steps | not measured | dc_sweep, all corners, schematic: as above |
-| dc_decided | 100% | not measured | dc_sweep, all corners, schematic: as above |
-| power_typical | 150 nW | not measured | dc_sweep, tt, schematic: as above |
-| replica_centre | 8% of VDD | not measured | bias_startup, all corners with 6 mismatch samples, schematic: ngspice stops before the end of the run (at tt after 719 us, with the loop still settling) |
-| bias_settle | 2 ms | not measured | bias_startup, as above |
-| comparator_noise | 170 uV | 150.6 uV (tt), 156.7 uV (ss_cold), 124.1 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
+| dc_typical | 2 LSB | no sweep yet; one frame at the centre of code 512 read 512 | dc_sweep frame, tt, schematic, stand-in (bench/step_study.py); the kit's model stops the frame at its operating point |
+| dc_corners | 3 LSB | not measured | dc_sweep, stand-in at tt in CI, ss_cold and ff_hot not run yet |
+| dc_monotonic | 0 steps | not measured | as dc_corners |
+| dc_decided | 100% | 2.7% at tt for one frame; the comparator alone takes 98.96% at ss_cold | dc_sweep frame, tt, schematic, stand-in; comparator_timing, ss_cold, schematic |
+| power_typical | 150 nW | 175 nW for one frame (131 nW logic rail, 43.8 nW core rail), not met | dc_sweep frame, tt, schematic, stand-in |
+| replica_centre, bias_settle | 8% of VDD, 2 ms | not measured | bias_startup: the kit's model stops at 1.006 ms at tt; stand-in at tt with 6 samples in CI |
+| comparator_noise | 170 uV | 157.3 uV (tt), 156.0 uV (ss_cold), 168.5 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
+| core_decision (core) | 6.25 us | 0.284 us (tt), 0.036 us (ff_hot), no decision in the phase at ss_cold | core_decision, extracted core |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | 0, 0, 0 ns, 0 ns, 0 | not built | |
 
-Block figures on the schematic (doc/block_runs.md): the top plate settles within 0.052 LSB 5 us after the MSB step at ss_cold against 0.25 LSB (dac_step), the sampling switch droops 0.18 LSB over a conversion at ff_hot against 0.25 LSB (hold_droop), and the comparator decides within 0.24 us at tt (comparator_timing). The top-plate parasitic is 9.1 to 11.4% against 4% (dac_step), because of the comparator's input gates.
-
-Every unmet row is listed with its reason in signoff/pending, which CI prints.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS once the estimated wire loads are taken out of copies of the schematics; the committed schematics still carry them, so LVS is listed as open. The top-plate parasitic is 5.33% at tt (dac_step, schematic), above its 4% target, and the DC end inputs still clear the range rule without offset. Every unmet row is listed with its reason in signoff/pending, which CI prints.
 
 ## Running it
 
@@ -57,10 +55,12 @@ On a fresh machine with the tools of the project's machine image (ngspice, Yosys
 
 ```
 make adc      # synthesizes the logic and runs the whole converter at tt, printing its codes and figures
-make check    # synthesizes the logic, runs the tests, prints signoff/pending and runs the sign-off
+make check    # synthesizes the logic, draws the core, runs the tests, prints signoff/pending, runs the sign-off
+              # of signoff/adc.toml and signoff/core.toml, and then the stand-in at tt
+make standin  # the stand-in at every corner and mismatch sample of the locked rows, about 15 CPU-hours
 ```
 
-`.ci/run` installs the Debian and Python packages that these commands use (make, patch, numpy, scipy, pytest, matplotlib) and then runs `make check`.
+`.ci/run` installs the Debian and Python packages that these commands use (make, patch, numpy, scipy, pytest, matplotlib) and then runs `make check`, which fails when the stand-in fails. The stand-in needs openvaf-r to build the rebuilt partition model, and the layout script needs the klayout Python module ($PYTHON_EXE).
 
 ## Sign-off
 
@@ -71,10 +71,11 @@ make check    # synthesizes the logic, runs the tests, prints signoff/pending an
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
+| layout/ | the klayout.db script that draws the core (comparator and bias generator) |
 | rtl/ | sar_logic, bias_ctrl and their Icarus benches |
 | flow/ | the netlister that writes the Yosys netlists as SPICE with the kit's port order |
-| bench/ | ngspice decks, their Python scripts and the block-run configurations |
+| bench/ | ngspice decks, their Python scripts, the block-run configurations and the stand-in (standin.py) |
 | measure/ | transfer fit, edges, decision times, supply power and the raw-file reader |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (adc.toml of kind models, core.toml of kind analog), the locked limits and the pending list |
 | doc/ | design review, block runs and design notes |
 | tests/ | pytest, own cases, planted faults |
