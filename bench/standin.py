@@ -175,7 +175,9 @@ def main():
         kit, rebuilt = results[(name, "kit")], results[(name, "rebuilt")]
         for figure in kit:
             difference = abs(rebuilt[figure] - kit[figure]) / max(abs(kit[figure]), 1e-30)
-            verdict = "agrees" if difference <= AGREEMENT_LIMIT and kit[figure] > 0 else "DIFFERS"
+            # a flip-flop that takes D between clock edges shows as a negative delay
+            causal = not figure.startswith("delay") or min(kit[figure], rebuilt[figure]) > 0
+            verdict = "agrees" if difference <= AGREEMENT_LIMIT and causal else "DIFFERS"
             print(f"partition check {name}: {figure} kit {kit[figure]:.5g}, rebuilt {rebuilt[figure]:.5g}, "
                   f"{100 * difference:.3f}% ({verdict}, limit {100 * AGREEMENT_LIMIT:.0f}%)")
             if verdict != "agrees":
