@@ -14,7 +14,7 @@ LOGIC := sar_logic bias_ctrl
 sar_logic_SOURCES := rtl/sar_logic.sv
 bias_ctrl_SOURCES := rtl/bias_ctrl.sv
 
-.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop block-runs
+.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture crossings-decks dac-step hold-droop comparator-timing replica-balance replica-step level-up-ramp bias-ctrl-loop block-runs
 .SECONDARY:
 
 all: logic
@@ -64,15 +64,21 @@ hold-droop:
 	signoff sim bench/dac.toml hold_droop --corner ff_hot
 
 comparator-timing:
-	signoff sim bench/comparator.toml comparator_timing --corner ss_cold
+	for corner in $(CORNERS); do signoff sim bench/comparator.toml comparator_timing --corner $$corner; done
 
 replica-balance:
 	for corner in $(CORNERS); do signoff sim bench/bias.toml replica_balance --corner $$corner; done
 
+replica-step:
+	for corner in $(CORNERS); do signoff sim bench/level_up.toml replica_step --corner $$corner; done
+
+level-up-ramp:
+	for corner in $(CORNERS); do signoff sim bench/level_up.toml level_up_ramp --corner $$corner; done
+
 bias-ctrl-loop: logic
 	$(PYTHON) -m pytest -q tests/test_bias_ctrl.py
 
-block-runs: dac-step hold-droop comparator-timing replica-balance bias-ctrl-loop
+block-runs: dac-step hold-droop comparator-timing replica-balance replica-step level-up-ramp bias-ctrl-loop
 
 # drawn core, and its picture for the documents
 layout: build/layout/core.gds
@@ -82,6 +88,17 @@ build/layout/core.gds: layout/core.py spice/comparator.spice spice/bias_gen.spic
 
 layout-picture:
 	$(LAYOUT_PYTHON) layout/core.py --png
+
+# crossings, run once outside CI (doc/crossings.md)
+# The block decks hold VB by a rule written for the three sign-off corners, so the crossings run
+# copies whose bulk is vb_share*vdd, a parameter of each crossing in bench/crossings.toml.
+crossings-decks:
+	mkdir -p build/crossings_work/decks
+	for deck in comparator_timing comparator_noise level_up_ramp; do \
+	  sed 's/^\.param vbulk=.*/.param vbulk={vb_share*vdd}/' bench/$$deck.sp > build/crossings_work/decks/$$deck.sp; done
+	sed 's/^vbulk bulk_src 0 .*/vbulk bulk_src 0 {vb_share*vdd}/' bench/dac_step.sp > build/crossings_work/decks/dac_step.sp
+	for deck in comparator_timing comparator_noise level_up_ramp dac_step; do \
+	  cmp -s bench/$$deck.sp build/crossings_work/decks/$$deck.sp && { echo "no bulk line in $$deck"; exit 1; }; done; true
 
 # rebuilt partition model
 # The kit's PSP 103.6 source with the gate-channel current's source/drain partition held at its

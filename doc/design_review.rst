@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review and S1 to S3 from a second reading of the plan.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, and F1 to F11 from the review of the first cut on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -61,12 +61,12 @@ The plan was read against the specification by reviewers who had no part in it. 
      - A bias bench that carries the whole logic takes 10 to 15 minutes a run, and with 18 mismatch runs and the planted fault's reruns CI would need about 100 minutes.
      - misses the CI time aim
      - bias_ctrl is its own netlist, so bias_startup simulates the core, bias_ctrl and one shifter only.
-     - make bias-ctrl-loop: the Icarus loop settles within 58 clocks and stays within 1.12% of VDD at gains 2 and 5 and VB0 of 0.1, 0.5 and 0.9 VDD, with no coarse step out of rule. bias_startup is not measured yet: ngspice stops before the end of the run.0
+     - The CPU time of each bench at each corner and of the whole CI run is recorded with each landing. A dc frame takes about 10 minutes of one thread at tt with the 20 ns step, so CI runs the stand-in at tt only and the other corners are a make target.
    * - R11
      - A flip-flop of sg13g2_stdcell takes 2.9 nW at 80 kHz, so the logic's switching power is about twice the first budget.
      - costs margin, stretch row out of reach
      - Switching re-budgeted from the Liberty (total 92 nW), SAR register clock-gated outside convert.
-     - make bias-ctrl-loop: the Icarus loop settles within 58 clocks and stays within 1.12% of VDD at gains 2 and 5 and VB0 of 0.1, 0.5 and 0.9 VDD, with no coarse step out of rule. bias_startup is not measured yet: ngspice stops before the end of the run.1
+     - One dc frame at tt on the stand-in drew 131 nW from VDDL. The logic alone measures 121 nW on the stand-in against its 100 nW budget (F3). Open.
    * - S1
      - Every corner moves both rails together, and no crossing separates them or takes skewed devices to 0.30 V. At ss, 0 C, 0.30 V with VDDL at 1.32 V the shifters must swing further on the same drive, and at sf or fs with 0.30 V the balance point may leave the range VSS to VDD.
      - may miss dc_decided or replica_centre at allowed conditions
@@ -82,3 +82,58 @@ The plan was read against the specification by reviewers who had no part in it. 
      - would hide a layout fault in dc_decided
      - Once the core is drawn, dc_sweep and the comparator runs that give the model its parameters use the extracted core. comparator_noise stays on the schematic.
      - Not built yet. The rule stands in the core_layout row of signoff/pending.
+   * - F1
+     - Every transient that carries the kit's logic cells stops with 'timestep too small', and a retry loop of option sets only multiplies the CPU time.
+     - blocks every dc and bias row
+     - The kit's model stays in the sign-off and those rows are 'tool:' rows. A make target builds the partition model from the kit's own source with the constant partition, and bench/standin.py runs the same bench code on it with one option set, compares each figure with the locked limit and fails CI on a miss that signoff/pending does not list. bench/partition_check.sp checks both models on one deck.
+     - partition check: delay, switching charge and leakage of a flip-flop fed by the shifter agree to 0.0% at tt, ss_cold and ff_hot. The stand-in runs at tt in CI; the other corners and samples are make standin.
+   * - F2
+     - Long time steps hold latches at their metastable point and let flip-flops change state between clock edges.
+     - corrupts codes and power
+     - chgtol=1e-16 in every bench with storage cells, a 20 ns maximum step, and a frame fails when a logic output moves away from a clock edge or the logic rail draws more than 1 uA for 1 us away from the edges.
+     - step study at tt: 10 ns and 20 ns give code 512, 10 compares and 130.85 and 130.96 nW; 50 ns to 200 ns corrupt the sequence. The ss_cold pair could not run (F5).
+   * - F3
+     - Latches and flip-flops clocked on both edges draw 138 nW from VDDL.
+     - blocks power_typical
+     - sar_logic and bias_ctrl rewritten on flip-flops with kit clock gates; Liberty budget flip-flop by flip-flop.
+     - Measured on the stand-in at tt: sar_logic 77.7 nW, bias_ctrl 43.4 nW, 121 nW against 100. Open.
+   * - F4
+     - Races in the latch sequencer start a frame late and drop a compare.
+     - blocks the dc rows
+     - Synchronous logic, a Gray-coded frame counter, every gated clock from sg13g2_lgcp_1, a non-overlapping pump phase pair from cross-coupled NOR gates.
+     - Icarus on the gate netlist: ten compares and one DONE a frame over 20 frames, SAMPLE falling at the start of clock 4. The stand-in frame at tt shows 10 compares and SAMPLE falling 0.5 ns after its edge.
+   * - F5
+     - Each dc frame starts with an unsettled bias loop.
+     - blocks the dc rows
+     - dc_sweep finds the balance point in its own replica sweep, starts VB there with the held capacitors' charge given, fails a frame whose VB does not start there, and runs a lead-in frame, because reset puts bias_ctrl in coarse gear.
+     - Frame at tt: VB starts at 0.1930 V, replica 0.15% of VDD from VDD/2 at the first compare. At ss_cold the operating point does not converge yet and the frame fails. Open.
+   * - F6
+     - The shifter's output floats on the supply ramp.
+     - blocks bias_settle
+     - A keeper on the Wilson mirror's node A, fed through a limiter whose gate is on the core rail.
+     - level_up_ramp: within 6.3, 8.7 and 7.1% of a rail at tt, ss_cold and ff_hot. At ss, 0 C, 0.30 V with VDDL 1.32 V it stops switching (doc/crossings.md). Open there.
+   * - F7
+     - The comparator misses its phase at ss_cold and puts 9 to 11% of parasitic on the top plate.
+     - blocks dc_decided and the range
+     - nmos path for the MSB, pmos path for the later bits, a latch that rests low, tail driven by core-rail inverters.
+     - comparator_timing at ss_cold: 98.96% of the phase for 0.03 LSB, tail dip 24.9 mV; parasitic 4.8 to 6.0%; noise 156.0 to 168.5 uV. The two paths' offsets differ and the 4% parasitic is missed. Open.
+   * - F8
+     - The review table's R10 and R11 cells repeated R1's text.
+     - documentation
+     - Each cell names its own run.
+     - This table.
+   * - F9
+     - The block runs carry kit cells and one stops on the kit's model.
+     - model parameters at ss_cold
+     - comparator_timing keeps the kit clock gate and inverter and loads the shifters with the flip-flop's D-pin gates.
+     - comparator_timing runs to its end at tt, ss_cold and ff_hot on the kit's model. dac_step and hold_droop still carry kit buffers.
+   * - F10
+     - The loop's latency rests on an unmeasured replica.
+     - blocks replica_centre at ss_cold
+     - Replica time constant measured, and the replica made of eight unit inverters, because one unit took 121 us at ss_cold.
+     - replica_step: 0.62, 34.8 and 0.026 us at tt, ss_cold and ff_hot; the loop bench settles at these time constants. The eight units draw 91.6 nA at tt. Open for power.
+   * - F11
+     - The bulk's range cannot balance the replica at sf and fs.
+     - outside the sign-off corners
+     - None within a bulk range of VSS to VDD; the crossings show the blocks with VB at its rail.
+     - doc/crossings.md: with VB at the rail the comparator decides within 1.43 us at sf and 0.59 us at fs; the bias loop itself was not run there.

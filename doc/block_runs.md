@@ -27,15 +27,45 @@ The run took 8 s.
 
 ## Comparator timing
 
-`make comparator-timing` runs bench/comparator_timing.sp at ss_cold. It holds the clock high for 18.75 us at a common mode of VDD/2 and for 6.25 us at VDD/4, VDD/8 and VDD/32, with plus and minus 0.25, 0.03 and 0.01 LSB, the real clock path and both shifters loaded by flip-flops. It prints each decision time, the worst share of its allowance (decision_pct) and the tail dip.
+`make comparator-timing` runs bench/comparator_timing.sp. Every decision has one 6.25 us clock-high phase: 0.5, 0.25, 0.03 and 0.01 LSB of each sign at common modes of VDD/2, VDD/4, VDD/8 and VDD/32, 32 decisions. CK comes from a kit clock gate and CKB from a kit inverter, both shifters are loaded by the two gates that a flip-flop's D pin drives, because the kit flip-flop stopped the kit's model at ss_cold (doc/notes/comparator-flip-flop-stop.md), and VB starts from an initial condition at the balance point. decision_pct covers 0.5, 0.25 and 0.03 LSB. The figures below are on the schematic with the kit's model, for the two-path comparator of doc/notes/comparator-two-paths.md.
 
-| Corner | Result | CPU (s) |
-|---|---|---|
-| ss_cold | stops with "timestep too small" at 197 us, in the VDD/4 cases; no figure | 71 |
-| tt | every decision within 0.128 to 0.240 us, decision_pct 3.83, tail dip 46.9 mV (budget 30 mV) | 122 |
-| ff_hot | fails: the wrong output fires at VDD/8, +0.01 LSB | not timed |
+| Corner | Slowest decision | decision_pct | 0.01 LSB | Tail dip | noise_uv | parasitic_pct | CPU (s), timing / noise / dac_step |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 6.18 us (VDD/4, 0.03 LSB), MSB 5.64 us | 98.96 | two cases at VDD/4 undecided at 6.25 us, read as 0 | 24.9 mV | 156.0 uV | 4.82% | 35 / 42 / 22 |
+| tt | 0.166 us | 2.66 | 0.168 us | 26.5 mV | 157.3 uV | 5.33% | 37 / 42 / 23 |
+| ff_hot | 0.023 us | 0.37 | 0.024 us | 24.2 mV | 168.5 uV | 6.00% | 36 / 42 / 23 |
 
-Single decisions at ss_cold outside the bench give a first-stage trip 4.6 us after the edge at VDD/2 and about 1 us at VDD/4, and the latch then needs about 5.5 us to resolve 0.01 LSB, so the decisions after the MSB miss the 6.25 us phase there. The sequencer still gives every decision one clock-high phase, including the MSB.
+The top-plate parasitic misses its 4% target at every corner. With the measured p the DC end inputs still clear the range rule, with room for only 4.1, 3.2 and 1.5 mV of offset at ss_cold, tt and ff_hot. The MSB is decided by an nmos pair and every later bit by a pmos pair, so the offset difference of the two paths (about 2.6 mV, one sigma, from the kit's matching figures) acts like an error of the MSB capacitor, and no trim removes it. The comparator puts about 101 um2 of p+ on VB against the 20 um2 of the pump rule.
+
+## Level shifter on the ramp
+
+bench/level_up_ramp.sp (`signoff sim bench/level_up.toml level_up_ramp --corner X`) ramps VDD from 0 in 100 us with VDDL on, the input following a decision latch, and the output loaded by a flip-flop's D-pin gates. Each case starts once with the output low and once high.
+
+| Corner | Worst distance from a rail, start low / high | Rise delay | Fall delay | VDDL power | VDD power | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 6.3% / 6.3% | 12.6 ns | 21.8 ns | 3.92 nW | 0.10 nW | 8 |
+| ss_cold | 4.9% / 8.7% | 51.8 ns | 343 ns | 4.92 nW | 0.06 nW | 9 |
+| ff_hot | 7.1% / 7.1% | 6.0 ns | 6.0 ns | 19.07 nW | 1.25 nW | 8 |
+
+The output holds within 10% of a rail through the ramp at every corner. The power is for an input toggling at 80 kHz, about four times the converter's own activity.
+
+## Replica step response
+
+bench/replica_step.sp steps VB by VDD/400 and VDD/25 at the balance point with the sampled pair's switch on. With the eight-unit replica the time constant is 0.62 us at tt, 34.8 us at ss_cold and 0.026 us at ff_hot, and the gain dVREP/dVB is -4.1 to -4.5 (doc/notes/replica-step-response.md). The single unit of the first cut took 121 us at ss_cold.
+
+## Maximum time step of the dc frame
+
+bench/step_study.py runs the whole converter on the rebuilt partition model, a lead-in frame and one frame at the centre of code 512, at several maximum steps (schematic, tt, `method=gear chgtol=1e-16 gmin=1e-15`).
+
+| Maximum step | Code | Compares | Logic rail | Core rail | Replica at the first compare | CPU (s) |
+|---|---|---|---|---|---|---|
+| 10 ns | 512 | 10 | 130.85 nW | 43.78 nW | 0.15% | 1976 |
+| 20 ns | 512 | 10 | 130.96 nW | 43.78 nW | 0.15% | about 1260 |
+| 50 ns | no frame: SAMPLE fell at 280 us instead of 242.5 us | | | | | about 900 |
+| 100 ns | 11 compares, and a DAC line moved at 343 us, away from every clock edge | | | | | about 800 |
+| 200 ns | 11 compares | | | | | about 800 |
+
+20 ns is the largest step whose results do not move when it is halved, so dc_frame and bias_startup both use it. The same pair of runs at ss_cold could not be made, because the frame's operating point there did not converge (VB started at 0.048 V against 0.216 V). The first 60 us of the frame took 204 s with KLU and 211 s with the default solver, so the solver was left as it was.
 
 ## Replica balance point
 
@@ -49,19 +79,19 @@ Single decisions at ss_cold outside the bench give a first-stage trip 4.6 us aft
 
 ## Bias control loop
 
-`make bias-ctrl-loop` runs the Icarus bench rtl/tb_bias_ctrl.sv under pytest. It closes the loop through a real-number replica and fails on any coarse step after the first reversal that 32 agreeing decisions did not precede. The figures below come from `vvp` of the RTL with 600 clocks and a band of 3% of VDD.
+`make bias-ctrl-loop` runs the Icarus bench rtl/tb_bias_ctrl.sv under pytest. It closes the loop through a real-number replica, VREP = VDD/2 - gain (VB - VB0), with a first-order lag of time constant tau, and fails on a coarse step after the first reversal that 32 agreeing decisions did not precede and on any overlap of a precharge and a share enable. Each case ran 600 clocks with a band of 3% of VDD, on the RTL, with the same figures on the gate netlist for the cases run there.
 
-| Gain | VB0 (of VDD) | Settled after (clocks) | Worst error after settling (% of VDD) | Coarse steps out of rule | Pump overlaps |
-|---|---|---|---|---|---|
-| 2 | 0.1 | 3 | 0.45 | 0 | 0 |
-| 2 | 0.5 | 17 | 0.16 | 0 | 0 |
-| 2 | 0.9 | 56 | 0.45 | 0 | 0 |
-| 5 | 0.1 | 22 | 1.12 | 0 | 0 |
-| 5 | 0.5 | 19 | 0.41 | 0 | 0 |
-| 5 | 0.9 | 58 | 1.12 | 0 | 0 |
+| Gain | VB0 (of VDD) | tau 1 us: clocks to settle / worst % | tau 4 us | tau 10 us |
+|---|---|---|---|---|
+| 2 | 0.1 | 3 / 0.44 | 3 / 0.39 | 51 / 0.32 |
+| 2 | 0.5 | 17 / 0.16 | 18 / 0.20 | 28 / 0.11 |
+| 2 | 0.9 | 56 / 0.45 | 56 / 0.39 | 56 / 0.33 |
+| 5 | 0.1 | 22 / 1.11 | 22 / 0.98 | 54 / 0.81 |
+| 5 | 0.5 | 19 / 0.41 | 18 / 0.50 | 35 / 0.27 |
+| 5 | 0.9 | 58 / 1.11 | 58 / 0.98 | 58 / 0.82 |
 
-The same bench also runs on the gate netlist from `make logic` (gain 2 at 0.1 VDD and gain 5 at 0.9 VDD), under pytest.
+At the measured time constants of the eight-unit replica (0.026 us at ff_hot, 0.62 us at tt, 34.8 us at ss_cold) the loop settles in 20 to 96 clocks with a worst error of 1.3% of VDD and no coarse limit cycle. With the single unit's 121 us it cycles through the coarse gear at gains 2 to 5, and the bench keeps that case as an expected failure.
 
 ## Not run yet
 
-The VB load-current run at ff_hot, the VMID hold run at ff_hot and the bias-comparator timing run at ss_cold have no bench yet. No block has been run at the crossings.
+The VB load-current run at ff_hot, the VMID hold run at ff_hot and the bias-comparator timing run at ss_cold have no bench yet. The crossings are in doc/crossings.md.

@@ -6,7 +6,7 @@ The sign-off corners hold process, rails and temperature together (ss_cold is sl
 
 bench/crossings.toml holds the crossings as corners of kind models for ihp-sg13g2, with the block cells as schematics and no limits. Passives are res, cap and hbt of the kit together. VDDL is the corner parameter `vddl`.
 
-Every deck that holds the PMOS bulk VB at a fixed point takes it from the corner parameter `vb_share`, in place of the rule written for the three sign-off corners. The value is the balance point that bench/replica_balance.sp finds at that crossing. Where it finds none (sf and fs), the loop runs to a rail, and the decks take that rail. At sf the PMOS is too strong with its bulk at VDD, so VB goes to VDD. At fs it is too weak with its bulk at 0, so VB goes to 0. The decks with the new bulk line are copies of bench/comparator_timing.sp, bench/comparator_noise.sp, bench/level_up_ramp.sp and bench/dac_step.sp under build/crossings_work/decks/, each differing from its original in that one line only. bench/replica_step.sp finds its own balance point, and bench/hold_droop.sp has no VB.
+Every deck that holds the PMOS bulk VB at a fixed point takes it from the corner parameter `vb_share`, in place of the rule written for the three sign-off corners. The value is the balance point that bench/replica_balance.sp finds at that crossing. Where it finds none (sf and fs), the loop runs to a rail, and the decks take that rail. At sf the PMOS is too strong with its bulk at VDD, so VB goes to VDD. At fs it is too weak with its bulk at 0, so VB goes to 0. The decks with the new bulk line are copies of bench/comparator_timing.sp, bench/comparator_noise.sp, bench/level_up_ramp.sp and bench/dac_step.sp under build/crossings_work/decks/, written by `make crossings-decks`, each differing from its original in that one line only. bench/replica_step.sp finds its own balance point, and bench/hold_droop.sp has no VB.
 
 | Crossing | Process | Temp (C) | VDD (V) | VDDL (V) | Passives | VB (of VDD) |
 |---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The parasitic p is 4.8 to 6.0% at every crossing, above the 4% limit, as at the 
 
 ## Junctions on VB and power with the loop at a rail
 
-bench/crossings.toml also runs build/crossings_work/decks/vb_junction.sp, an operating point of every PMOS on VB in its resting state (the comparator in reset, three shifters with their inputs low, the eight-unit replica at VMID) with VB held at `vb_share` × VDD, and with a separate source per group. The case of VB at 0 at 0.45 V and 70 C is fs_70c_030_120 with `--at vdd=0.45`.
+bench/crossings.toml also runs bench/vb_junction.sp, an operating point of every PMOS on VB in its resting state (the comparator in reset, three shifters with their inputs low, the eight-unit replica at VMID) with VB held at `vb_share` × VDD, and with a separate source per group. The case of VB at 0 at 0.45 V and 70 C is fs_70c_030_120 with `--at vdd=0.45`.
 
 | Case | VB (V) | Current into VB, comparator / shifters / replica (nA) | Total into VB (nA) | Core current, comparator / shifters / replica (nA) | Core power (nW) |
 |---|---|---|---|---|---|
