@@ -1,6 +1,7 @@
 bias_startup: core and bias_ctrl from a 100 us core supply ramp
 
-.param max_step=200n band=0.08 window=0.6m check_step=0.1m tstop=3m
+* the run ends at the settling limit plus the window, since a later settle misses the row anyway
+.param max_step=200n band=0.08 window=0.6m check_step=0.1m tstop=2.6m
 
 * supplies
 vcore vdd_source 0 pwl(0 0 100u {vdd})
