@@ -119,7 +119,7 @@ def balance_point(runner, folder, vdd):
 
 
 def input_source(name, codes, vdd, sign):
-    # the lead-in frame takes the first input, and every frame's input steps at its clock 0
+    # the unmeasured first frame takes the first input, and every frame's input steps at its clock 0
     levels = [codes[0], *codes]
     points = []
     for index, code in enumerate(levels):
