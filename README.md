@@ -36,7 +36,7 @@ Figures come from the sign-off run of `make check` on the schematic netlists (sp
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| dc_typical | 2 LSB | no sweep yet; one frame at the centre of code 512 read 512 | dc_sweep frame, tt, schematic, stand-in (bench/step_study.py); the kit's model stops the frame at its operating point |
+| dc_typical | 2 LSB | no sweep yet: on the stand-in the frame at code 32 fails its operating point; one frame at the centre of code 512 read 512 | dc_sweep, tt, schematic, stand-in; bench/step_study.py for the single frame; the kit's model stops the frame at its operating point |
 | dc_corners | 3 LSB | not measured | dc_sweep, stand-in at tt in CI, ss_cold and ff_hot not run yet |
 | dc_monotonic | 0 steps | not measured | as dc_corners |
 | dc_decided | 100% | 2.7% at tt for one frame; the comparator alone takes 98.96% at ss_cold | dc_sweep frame, tt, schematic, stand-in; comparator_timing, ss_cold, schematic |
