@@ -41,7 +41,7 @@ Figures come from the sign-off run of `make check` on the schematic netlists (sp
 | dc_monotonic | 0 steps | not measured | as dc_corners |
 | dc_decided | 100% | 2.7% at tt for one frame; the comparator alone takes 98.96% at ss_cold | dc_sweep frame, tt, schematic, stand-in; comparator_timing, ss_cold, schematic |
 | power_typical | 150 nW | 175 nW for one frame (131 nW logic rail, 43.8 nW core rail), not met | dc_sweep frame, tt, schematic, stand-in |
-| replica_centre, bias_settle | 8% of VDD, 2 ms | 45.5 to 45.8% and not settled by 2.6 ms at ff_hot (5 of 6 samples), not met; no figure at tt and ss_cold | bias_startup, schematic, kit's model, which stops 13 of the 18 runs at a logic edge; stand-in at tt with 6 samples in CI |
+| replica_centre, bias_settle | 8% of VDD, 2 ms | 45.5 to 45.8% and not settled by 2.6 ms at ff_hot (5 of 6 samples), not met; 46.47 to 46.72% and not settled by 2.6 ms at tt on the stand-in (6 samples), not met | bias_startup, schematic, kit's model, which stops 13 of the 18 runs at a logic edge; stand-in at tt with 6 samples |
 | comparator_noise | 170 uV | 157.3 uV (tt), 156.0 uV (ss_cold), 168.5 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
 | core_decision (core) | 6.25 us | 0.284 us (tt), 0.036 us (ff_hot), no decision in the phase at ss_cold | core_decision, extracted core |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
