@@ -37,22 +37,31 @@ build/logic/%.json: rtl/*.sv
 build/logic/%.spice: build/logic/%.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $* --kit $(CELL_SPICE) -o $@
 
-# whole converter at tt, printing its codes and figures
-adc: logic
-	signoff sim signoff/adc.toml dc_sweep --corner tt --samples 0
+# whole converter at tt on the stand-in (the kit's model stops at the logic's edges), printing its
+# codes and figures
+adc: logic partition-model
+	$(PYTHON) bench/standin.py --corner tt --bench dc_sweep --out build/adc; status=$$?; \
+	  cat build/adc/dc_sweep/tt/figures.txt; exit $$status
 
 test: logic
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 signoff: logic
 	signoff run signoff/adc.toml
 
+# The stand-in runs beside the two sign-off runs, whose long kit-model runs leave cores idle; its
+# report follows theirs, and any of the three failing fails the check.
 check: test partition-model layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/adc.toml
-	signoff run signoff/core.toml
-	$(PYTHON) bench/standin.py --corner tt
+	@mkdir -p build
+	$(PYTHON) bench/standin.py --corner tt > build/standin.log 2>&1 & standin=$$!; \
+	  signoff run signoff/adc.toml; adc=$$?; \
+	  signoff run signoff/core.toml; core=$$?; \
+	  wait $$standin; status=$$?; \
+	  echo "stand-in at tt (bench/standin.py --corner tt):"; cat build/standin.log; \
+	  echo "signoff/adc.toml exit $$adc, signoff/core.toml exit $$core, stand-in exit $$status"; \
+	  test $$adc = 0 && test $$core = 0 && test $$status = 0
 
 # block runs outside the sign-off, results recorded in doc/block_runs.md
 CORNERS := tt ss_cold ff_hot

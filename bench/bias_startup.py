@@ -41,11 +41,11 @@ def figures(waves, vddl):
     vrep = vector(waves, "v(vrep)")
     vb = vector(waves, "v(vb)")
     clock = vector(waves, "v(clk)")
-    high = vector(waves, "v(high_logic)")
+    low = vector(waves, "v(low_logic)")
     clock_bar = vector(waves, "v(xcore.xbias.ckb)")
     out1 = vector(waves, "v(xcore.xbias.o1)")
     out2 = vector(waves, "v(xcore.xbias.o2)")
-    if not np.all(np.isfinite(np.column_stack([vdd, vrep, vb, clock, high, clock_bar, out1, out2]))):
+    if not np.all(np.isfinite(np.column_stack([vdd, vrep, vb, clock, low, clock_bar, out1, out2]))):
         raise ValueError("waveforms hold non-finite values")
 
     # settled once the replica stays inside its band for the window; a run that ends before that
@@ -62,13 +62,13 @@ def figures(waves, vddl):
     if time[-1] < RAMP + WINDOW:
         raise ValueError(f"run ends at {time[-1] * 1e3:.3f} ms, before a window after the ramp")
 
-    # the captured level of HIGH on the ramp, at the falling edges where bias_ctrl takes it
+    # the captured level of LOW on the ramp, at the falling edges where bias_ctrl takes it
     captures = crossings(time, clock, vddl / 2, rising=False)
     captures = captures[captures <= RAMP]
     if captures.size < 4:
         raise ValueError(f"only {captures.size} clock edges on the ramp")
-    levels = np.interp(captures, time, high)
-    high_ramp_pct = 100 * float(np.max(np.minimum(np.abs(levels), np.abs(vddl - levels)))) / vddl
+    levels = np.interp(captures, time, low)
+    low_ramp_pct = 100 * float(np.max(np.minimum(np.abs(levels), np.abs(vddl - levels)))) / vddl
 
     level = float(np.median(vdd[window])) / 2
     starts = crossings(time, clock_bar, level, rising=False)
@@ -101,7 +101,7 @@ def figures(waves, vddl):
         "vb0_share": float(np.mean(vb[window]) / (2 * level)),
         "vrep_kick_pct": 100 * max(kicks) / (2 * level),
         "bias_decision_us": 1e6 * max(decisions),
-        "high_ramp_pct": high_ramp_pct,
+        "low_ramp_pct": low_ramp_pct,
         "run_end_ms": 1e3 * float(time[-1]),
     }
 

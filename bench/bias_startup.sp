@@ -27,9 +27,9 @@ rinp input_source inp 100k
 rinn input_source inn 100k
 
 * device under test
-xcore inp inn ck ckb outp outn div_en mid_track pair_track pump_pre up_fine down_fine up_coarse down_coarse high vb vmid vrep vdd 0 core
-xshift high high_logic vdd vddl 0 vb level_up
-xctrl clk rst_n high_logic div_en mid_track pair_track pump_pre up_fine down_fine up_coarse down_coarse gear vddl 0 bias_ctrl
+xcore inp inn ck ckb outp outn div_en mid_track pair_track pump_pre up_fine down_fine up_coarse down_coarse low vb vmid vrep vdd 0 core
+xshift low low_logic vdd vddl 0 vb level_up
+xctrl clk rst_n low_logic div_en mid_track pair_track pump_pre up_fine down_fine up_coarse down_coarse gear vddl 0 bias_ctrl
 
 * next stages
 xshiftp outp outp_logic vdd vddl 0 vb level_up
@@ -43,7 +43,7 @@ cgear gear 0 2f
 .csparam tstop={tstop}
 .csparam max_step={max_step}
 .control
-save v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(high_logic) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
+save v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(low_logic) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
 
 * the run ends once the replica has held its band for the window after its last exit
 let check = 0.3m
@@ -62,6 +62,6 @@ while check < tstop
   stop when time > $&check
   resume
 end
-write bias_startup.raw v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(high_logic) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
+write bias_startup.raw v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(low_logic) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
 .endc
 .end

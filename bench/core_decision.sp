@@ -40,7 +40,7 @@ xarrayp INP 0 cap_cmim w=36.5u l=36.5u
 xarrayn INN 0 cap_cmim w=36.5u l=36.5u
 
 * core
-xdut INP INN CK CKB OUTP OUTN HOLD HOLD HOLD HOLD HOLD HOLD HOLD HOLD HIGH VB VMID VREP VDD 0 core
+xdut INP INN CK CKB OUTP OUTN HOLD HOLD HOLD HOLD HOLD HOLD HOLD HOLD LOW VB VMID VREP VDD 0 core
 
 * shifters, each loaded with the two gates of a flip-flop's D input
 * the shifter is no cell of the drawn core, so its schematic comes with the deck

@@ -3,8 +3,11 @@ whole converter on transistors, a lead-in frame and then one frame for each dc i
 xadc vinp vinn clk rst_n dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 done vdd vddl 0 sar_adc
 
 * rails and loads
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* The rails rise during reset, VDDL first and then VDD, as on the chip, so the operating point is
+* the trivial one at zero supply; with both rails up it does not converge at every input
+* (doc/notes/dc-frame-operating-point.md).
+vdd vdd 0 pwl(0 0 0.5u 0 1u {vdd})
+vddl vddl 0 pwl(0 0 0.5u {vddl})
 xload9 dout_9_b dout_9 vddl 0 sg13g2_inv_1
 xload8 dout_8_b dout_8 vddl 0 sg13g2_inv_1
 xload7 dout_7_b dout_7 vddl 0 sg13g2_inv_1
@@ -31,18 +34,14 @@ rinn inns vinn 10k
 cinp vinp 0 1p
 cinn vinn 0 1p
 
-* the bias loop starts at the balance point found by the sweep; only bias_startup shows start-up
-.ic v(xadc.vb)={vb0} v(xadc.vmid)={vdd/2}
-
-* the held capacitors of the bias loop float at dc, so the operating point at ss_cold converges
-* only with their charge given: the pumps precharged and the sampled pair at VMID
-.ic v(xadc.xcore.xbias.fu)={vdd} v(xadc.xcore.xbias.cu)={vdd} v(xadc.xcore.xbias.fd)=0 v(xadc.xcore.xbias.cd)=0
-.ic v(xadc.xcore.xbias.srep)={vdd/2} v(xadc.xcore.xbias.smid)={vdd/2}
-
-* the shifters' keepers make their output stages bistable, so they start in the state of a low input
-.ic v(xadc.xshiftp.a)={vddl} v(xadc.xshiftp.b)={vddl-0.4} v(xadc.xshiftp.k)={vddl} v(xadc.xshiftp.c)=0 v(xadc.xshiftp.inb)={vdd}
-.ic v(xadc.xshiftn.a)={vddl} v(xadc.xshiftn.b)={vddl-0.4} v(xadc.xshiftn.k)={vddl} v(xadc.xshiftn.c)=0 v(xadc.xshiftn.inb)={vdd}
-.ic v(xadc.xshiftb.a)={vddl} v(xadc.xshiftb.b)={vddl-0.4} v(xadc.xshiftb.k)={vddl} v(xadc.xshiftb.c)=0 v(xadc.xshiftb.inb)={vdd}
+* the bias loop starts at the balance point found by the sweep; only bias_startup shows start-up.
+* An ideal switch holds VB there while the rails rise, since the rail steps couple into VB through
+* its n-well junctions and the pump switches, and opens at 4 us, 1 us before the first clock edge.
+vhold hold 0 {vb0}
+shold hold xadc.vb release 0 hold_switch
+vrelease release 0 pwl(0 1 4u 1 4.01u 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+.ic v(xadc.vmid)={vdd/2}
 
 .save v(vdd) v(vddl) v(clks) i(vdd) i(vddl) i(vclk) v(done)
 .save v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)

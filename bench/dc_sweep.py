@@ -147,16 +147,20 @@ def frame_deck(codes, vb0, vdd):
 
 
 def run_checks(waves, vddl, vb0):
-    """Checks of a whole run: VB where it was asked to start, and no logic output moving between clock edges."""
+    """Checks of a whole run: VB at the balance point at the first clock edge, and no logic output moving between clock edges."""
     time = vector(waves, "time")
     logic = vddl / 2
-    vb_start = vector(waves, "v(xadc.vb)")[0]
-    if abs(vb_start - vb0) > VB_TOLERANCE:
-        raise FrameError(f"VB starts at {vb_start:.4f} V, not at the balance point {vb0:.4f} V")
     clock = vector(waves, "v(clk)")
     edges = np.sort(np.concatenate([waveform.crossings(time, clock, logic, rising=rising) for rising in (True, False)]))
+    if edges.size == 0:
+        raise FrameError("the clock never crosses half the logic rail")
+    vb_start = float(np.interp(edges[0], time, vector(waves, "v(xadc.vb)")))
+    if abs(vb_start - vb0) > VB_TOLERANCE:
+        raise FrameError(f"VB is at {vb_start:.4f} V at the first clock edge, not at the balance point {vb0:.4f} V")
+    # before the first clock edge the rails rise and reset sets every output, so moves count from there
     for name in LOGIC_OUTPUTS:
         strays = waveform.stray_edges(time, vector(waves, name), logic, edges, EDGE_GUARD)
+        strays = strays[strays >= edges[0]]
         if strays.size:
             raise FrameError(f"{name} moves at {strays[0] * 1e6:.4f} us, away from every clock edge")
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, and F1 to F11 from the review of the first cut on transistors.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, and F12 to F15 from the stand-in runs of the whole converter.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,23 @@ The plan was read against the specification by reviewers who had no part in it. 
      - outside the sign-off corners
      - None within a bulk range of VSS to VDD; the crossings show the blocks with VB at its rail.
      - doc/crossings.md: with VB at the rail the comparator decides within 1.43 us at sf and 0.59 us at fs; the bias loop itself was not run there.
+   * - F12
+     - The dc frame's operating point with both rails up has no solution that ngspice finds, at codes 32 and 512 at tt and at ss_cold (doc/notes/dc-frame-operating-point.md).
+     - blocks every dc row
+     - The frame starts at zero supply and raises VDDL, then VDD, during reset; an ideal switch in the bench holds VB at its balance point until 1 us before the first clock edge, where dc_sweep checks it.
+     - Stand-in, schematic: the operating point converges at tt (code 32) and ss_cold (code 512); the ss_cold frame at code 512 reads 512. The sweep at tt reads all 16 inputs, 0.46 LSB from the line after offset and gain removal, no non-monotonic step (dc_sweep, stand-in, schematic before the divider's top switch).
+   * - F13
+     - On the supply ramp the shifter's 0 read as "down" against the reset state "up", a false reversal that took the gear to fine at the first clock (doc/notes/bias-loop-not-settling-on-stand-in.md).
+     - blocks bias_settle
+     - The bias decision crosses as LOW (VREP below VMID), from the latch's other node, so the ramp's 0 agrees with the reset state. The port HIGH of the architecture's port list is LOW here.
+     - bias_startup, tt nominal, stand-in, 0.5 ms: the gear stays coarse from reset to the first reversal at about 270 us, and the replica is first in its band at 0.25 ms (it was 0.72 ms).
+   * - F14
+     - With a 5 fF fine pump the loop tracks VMID's drift at about 0.75 of its slew, so runs of agreeing decisions reach the coarse rule and one coarse step puts VREP 9.7% of VDD from VDD/2 (tt, sample 1, stand-in).
+     - blocks replica_centre
+     - Fine pump 10 fF, step 1/200 of VB, in place of the architecture's 1/400. The loop bench gains a wandering balance point.
+     - make bias-ctrl-loop: the loop holds a balance point that wanders at 0.00094 VDD a clock with no run of 32 (gains 5 and 7); the gear slip that brings coarse back after 16 decisions is caught in a case that wanders at 0.002. bias_startup, tt, 6 samples, stand-in: every sample still ran to 2.6 ms, all its excursions in the refresh phases (F15).
+   * - F15
+     - With one divider switch TAP floats to VDD between refreshes, and each refresh put 7.5 mV on VMID, which the replica turns into a swing to a rail (doc/notes/vmid-refresh-kick.md).
+     - blocks replica_centre, bias_settle
+     - A top switch on the divider, so that TAP keeps its level while the divider is off. Not enough: VMID still moves by about 2 mV at a refresh while it converges, and TAP drifts between refreshes. Next: the divider on for the low phase before the refresh too, and long-channel switches.
+     - bias_startup, tt nominal, stand-in, 0.5 ms: in the band from 0.25 ms, out again at the refresh at 406 us (22.9% of VDD). Open.

@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build/layout/core.gds")
 PORTS = ("INP INN CK CKB OUTP OUTN DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE "
-         "PUMP_UP_COARSE PUMP_DOWN_COARSE HIGH VB VMID VREP VDD VSS").split()
+         "PUMP_UP_COARSE PUMP_DOWN_COARSE LOW VB VMID VREP VDD VSS").split()
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "via1": (19, 0), "via2": (29, 0), "m3": (30, 0),

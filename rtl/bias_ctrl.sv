@@ -1,7 +1,7 @@
 module bias_ctrl (
     input  logic CLK,
     input  logic RST_N,
-    input  logic HIGH,
+    input  logic LOW,
     output logic DIV_EN,
     output logic MID_TRACK,
     output logic PAIR_TRACK,
@@ -58,9 +58,11 @@ module bias_ctrl (
     assign frame_end   = frame == 4'b1000;
 
     // decision and gear
-    // step_down resets low because the bulk starts at VSS and must first rise. The coarse gear
-    // returns when a whole frame of 16 decisions and the frame before it held no reversal, so at
-    // least 32 agreeing decisions precede it (at most 47).
+    // LOW says that VREP was below VMID, so VB steps down. It crosses a level shifter whose output
+    // is 0 while VDD ramps, which reads as a step up and agrees with the reset state, so the loop
+    // climbs from VSS in coarse gear and its first reversal is a real one. The coarse gear returns
+    // when a whole frame of 16 decisions and the frame before it held no reversal, so at least 32
+    // agreeing decisions precede it (at most 47).
     logic step_down;
     logic step_up;
     logic fine;
@@ -69,10 +71,10 @@ module bias_ctrl (
     logic quiet;
     logic quiet_now;
 
-    assign reversal  = HIGH == step_down;
+    assign reversal  = LOW != step_down;
     assign quiet_now = ~reversed & ~reversal;
 
-    sg13g2_dfrbp_1 step_register (.CLK(clock_n), .RESET_B(RST_N), .D(~HIGH), .Q(step_down), .Q_N(step_up));
+    sg13g2_dfrbp_1 step_register (.CLK(clock_n), .RESET_B(RST_N), .D(LOW), .Q(step_down), .Q_N(step_up));
     sg13g2_dfrbp_1 gear_register (.CLK(clock_n), .RESET_B(RST_N), .Q(fine), .Q_N(GEAR),
                                   .D(reversal | (fine & ~(frame_end & quiet_now & quiet))));
 

@@ -4,14 +4,14 @@ module tb_bias_ctrl;
 
     localparam real PERIOD       = 12500.0;
     localparam real CB           = 2.0e-12;
-    localparam real C_FINE       = 5.0e-15;
+    localparam real C_FINE       = 10.0e-15;
     localparam real C_COARSE     = 80.0e-15;
     localparam int  SETTLE_MAX   = 160;
     localparam int  AGREE_COARSE = 32;
 
     logic CLK = 1'b0;
     logic RST_N = 1'b1;
-    logic HIGH = 1'b0;
+    logic LOW = 1'b0;
     logic DIV_EN, MID_TRACK, PAIR_TRACK, PUMP_PRE;
     logic PUMP_UP_FINE, PUMP_DOWN_FINE, PUMP_UP_COARSE, PUMP_DOWN_COARSE, GEAR;
 
@@ -22,6 +22,7 @@ module tb_bias_ctrl;
     real tau;
     int  clocks;
     real band;
+    real drift;
 
     function automatic real number_arg(string name);
         string text;
@@ -39,7 +40,8 @@ module tb_bias_ctrl;
         tau    = number_arg("tau");
         clocks = int'(number_arg("clocks"));
         band   = number_arg("band");
-        if (gain <= 0.0 || vb0 <= 0.0 || vb0 >= 1.0 || tau < 0.0 || clocks < 2 * SETTLE_MAX || band <= 0.0)
+        drift  = $test$plusargs("drift") ? number_arg("drift") : 0.0;
+        if (gain <= 0.0 || vb0 <= 0.0 || vb0 >= 1.0 || tau < 0.0 || clocks < 2 * SETTLE_MAX || band <= 0.0 || drift < 0.0)
             $fatal(1, "argument out of range");
     end
 
@@ -59,9 +61,15 @@ module tb_bias_ctrl;
     real vrep_target = 1.0;
     realtime step_time = 0.0;
 
+    // The balance point wanders by drift (units of VDD a clock) in a triangle of 128 clocks, as
+    // the drift of VMID between refreshes moves it on transistors, where VREP follows VMID with
+    // about nine times the gain that it has from the bulk.
+    real balance = 0.0;
+    int  wander = 0;
+
     function automatic real replica(real bulk);
         real value;
-        value = 0.5 - gain * (bulk - vb0);
+        value = 0.5 - gain * (bulk - balance);
         if (value < 0.0) value = 0.0;
         if (value > 1.0) value = 1.0;
         return value;
@@ -79,7 +87,18 @@ module tb_bias_ctrl;
         step_time   = $realtime;
     endtask
 
-    initial vrep_target = replica(0.0);
+    initial begin
+        #0 balance = vb0;
+        vrep_target = replica(0.0);
+    end
+
+    always @(posedge CLK) if (RST_N && drift > 0.0) begin
+        wander++;
+        balance = vb0 + drift * ((wander % 128) < 64 ? wander % 128 : 128 - wander % 128);
+        vrep_start  = vrep_now();
+        vrep_target = replica(vb);
+        step_time   = $realtime;
+    end
 
     // unknown outputs
     int unknowns = 0;
@@ -173,14 +192,14 @@ module tb_bias_ctrl;
     end
 
     always @(negedge CLK) if (RST_N) begin
-        if (decisions > 0 && HIGH != last_decision) begin
+        if (decisions > 0 && LOW != last_decision) begin
             reversed = 1'b1;
             run = 1;
         end else begin
             run++;
         end
         if (decisions > clocks - SETTLE_MAX && run > longest_run) longest_run = run;
-        last_decision = HIGH;
+        last_decision = LOW;
         decisions++;
     end
 
@@ -206,7 +225,7 @@ module tb_bias_ctrl;
             if (vb < vb_low) vb_low = vb;
             if (vb > vb_high) vb_high = vb;
         end
-        #(PERIOD / 8) HIGH = sampled > 0.5;
+        #(PERIOD / 8) LOW = sampled < 0.5;
     end
 
     // summary
@@ -220,6 +239,7 @@ module tb_bias_ctrl;
         $display("gain = %0.3f", gain);
         $display("vb0 = %0.3f", vb0);
         $display("tau_us = %0.3f", tau);
+        $display("drift = %0.5f", drift);
         $display("settle_clocks = %0d", last_outside);
         $display("worst_error_pct = %0.3f", 100.0 * worst);
         $display("final_vb = %0.5f", vb);

@@ -1,7 +1,11 @@
-.subckt bias_gen DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE HIGH VB VMID VREP VDD VSS
+.subckt bias_gen DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE LOW VB VMID VREP VDD VSS
 
 * divider
-xrtop VDD TAP VSS rppd w=0.5u l=96.6u b=19 $ 1 Mohm arm, 2 Mohm keeps its power near 2 nW at 1/16 duty
+* Both ends are switched, so that TAP keeps its last level while the divider is off. With one switch
+* TAP floated to VDD and gave its charge to VMID when the refresh began: VMID rose by 7.5 mV and
+* VREP ran to a rail in every frame's refresh phase (doc/notes/vmid-refresh-kick.md).
+xndivt DIVT DIV_EN VDD VSS sg13_lv_nmos w=2u l=0.13u $ twice the bottom switch, about its on resistance with its source at VDD
+xrtop DIVT TAP VSS rppd w=0.5u l=96.6u b=19 $ 1 Mohm arm, 2 Mohm keeps its power near 2 nW on for one phase in 16 clocks
 xrbot TAP DIVB VSS rppd w=0.5u l=96.6u b=19 $ equal arm, same shape so that the ratio holds at every corner
 xndiv DIVB DIV_EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ about 1 kohm on at VDDL, 0.1% of the arm
 cwtap TAP VSS 2f $ wire estimate
@@ -54,24 +58,26 @@ cwo1 O1 VSS 0.5f $ wire estimate
 cwo2 O2 VSS 0.5f $ wire estimate
 
 * decision latch
-* O1 sets HIGH and O2 clears it; both are low in reset, so HIGH holds through the falling edge
-xpq1 QA O2 VDD VSS sg13_lv_pmos w=2u l=0.5u $ series pair, twice the unit for the stack
-xpq2 HIGH QB QA VSS sg13_lv_pmos w=2u l=0.5u $ series pair
-xnq1 HIGH O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
-xnq2 HIGH QB VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
-xpqb1 QC O1 VDD VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the HIGH side
-xpqb2 QB HIGH QC VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the HIGH side
-xnqb1 QB O1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the HIGH side
-xnqb2 QB HIGH VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the HIGH side
-cwhigh HIGH VSS 1f $ wire estimate
+* O2 sets LOW (VREP below VMID) and O1 clears it; both are low in reset, so LOW holds through the
+* falling edge. LOW, not its complement, goes up to bias_ctrl: the shifter holds its output at 0
+* while VDD ramps, and 0 reads as a step up, the way VB must go from VSS, so the ramp makes no reversal.
+xpq1 QA O1 VDD VSS sg13_lv_pmos w=2u l=0.5u $ series pair, twice the unit for the stack
+xpq2 LOW QH QA VSS sg13_lv_pmos w=2u l=0.5u $ series pair
+xnq1 LOW O1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
+xnq2 LOW QH VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
+xpqb1 QC O2 VDD VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the LOW side
+xpqb2 QH LOW QC VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the LOW side
+xnqb1 QH O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the LOW side
+xnqb2 QH LOW VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the LOW side
+cwlow LOW VSS 1f $ wire estimate
 
 * fine pump pair
 xnpfu FU PUMP_PRE VDD VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VDD, small for little injection
 xnsfu FU PUMP_UP_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share, same size as the precharge
-xcfu FU VSS cap_cmim w=1.83u l=1.83u $ 5 fF, 1/400 of VB
+xcfu FU VSS cap_cmim w=2.58u l=2.58u $ 10 fF, 1/200 of VB: its slew beats the drift of VMID by 2.5x (doc/notes/bias-loop-not-settling-on-stand-in.md)
 xnpfd FD PUMP_PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VSS
 xnsfd FD PUMP_DOWN_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share
-xcfd FD VSS cap_cmim w=1.83u l=1.83u $ 5 fF, matched to cfu
+xcfd FD VSS cap_cmim w=2.58u l=2.58u $ 10 fF, matched to cfu
 
 * coarse pump pair
 xnpcu CU PUMP_PRE VDD VSS sg13_lv_nmos w=0.5u l=0.13u $ precharge, 80 fF within a few ns

@@ -32,16 +32,16 @@ xdriven0 DAC_N_0 BN0 VDD VSS dac_driver wp=0.15u
 
 * comparator and bias loop
 xckb CKB_CMP CK_CMP VDDL VSS sg13g2_inv_1
-xcore TOPP TOPN CK_CMP CKB_CMP OUTP OUTN DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE HIGH VB VMID VREP VDD VSS core
+xcore TOPP TOPN CK_CMP CKB_CMP OUTP OUTN DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE LOW VB VMID VREP VDD VSS core
 
 * shifters
 xshiftp OUTP CMP_P VDD VDDL VSS VB level_up
 xshiftn OUTN CMP_N VDD VDDL VSS VB level_up
-xshiftb HIGH HIGH_LOGIC VDD VDDL VSS VB level_up
+xshiftb LOW LOW_LOGIC VDD VDDL VSS VB level_up
 
 * logic
 xlogic CLK RST_N CMP_P CMP_N SAMPLE CK_CMP DAC_P_8 DAC_P_7 DAC_P_6 DAC_P_5 DAC_P_4 DAC_P_3 DAC_P_2 DAC_P_1 DAC_P_0 DAC_N_8 DAC_N_7 DAC_N_6 DAC_N_5 DAC_N_4 DAC_N_3 DAC_N_2 DAC_N_1 DAC_N_0 DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 DONE VDDL VSS sar_logic
-xbiasctrl CLK RST_N HIGH_LOGIC DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE GEAR VDDL VSS bias_ctrl
+xbiasctrl CLK RST_N LOW_LOGIC DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE GEAR VDDL VSS bias_ctrl
 
 * wire estimates
 cwtopp TOPP VSS 20f $ wire estimate, array to comparator

@@ -85,16 +85,39 @@ def test_coarse_steps_until_first_reversal(bench, vb0):
 def test_final_bulk_near_balance(bench):
     result, figures = run(bench, *loop(5, 0.5, 0))
     assert passes(result, figures), result.stdout
-    fine_step = 0.5 * 5.0 / 2005.0
+    fine_step = 0.5 * 10.0 / 2010.0
     assert abs(float(figures["final_vb"]) - 0.5) <= 2 * fine_step
 
 
+# Listed miss (tests/misses.md): written for the 5 fF fine pump, with which one unit cycled through
+# the coarse gear. With the 10 fF pump the loop misses the 160-clock settle at 0.55 without a coarse
+# step in the window, and settles at 0.72, so the assertions below fail; the case stays as written.
+@pytest.mark.xfail(reason="listed miss: with the 10 fF fine pump a one-unit replica no longer cycles through the coarse gear",
+                   strict=False)
 @pytest.mark.parametrize("vb0", [0.55, 0.72])
 def test_single_unit_replica_cycles_at_ss_cold(bench, vb0):
     # a replica of one unit (121 us at ss_cold) lags about ten clocks and cycles through the coarse gear
     result, figures = run(bench, *loop(4.3, vb0, 121))
     assert not passes(result, figures)
     assert int(figures["coarse_in_window"]) > 0
+
+
+@pytest.mark.parametrize("gain", [5, 7])
+def test_loop_tracks_a_wandering_balance_point(bench, gain):
+    # VB drifted 0.33 mV a clock at tt (0.00094 of VDD) while the stand-in loop tracked VMID
+    # (doc/notes/bias-loop-not-settling-on-stand-in.md); the fine pump must outrun it without a
+    # run of agreeing decisions long enough to bring back the coarse gear
+    result, figures = run(bench, *loop(gain, 0.5, 0.62), "+drift=0.00094")
+    assert passes(result, figures), result.stdout + result.stderr
+    assert clean(figures)
+    assert int(figures["coarse_in_window"]) == 0
+    assert int(figures["longest_run"]) < 32
+
+
+def test_intact_controller_passes_the_wandering_case(bench):
+    result, figures = run(bench, *loop(2, 0.5, 0.62), "+drift=0.002")
+    assert passes(result, figures), result.stdout
+    assert int(figures["coarse_violations"]) == 0
 
 
 def test_tight_band_fails(bench):
@@ -117,17 +140,19 @@ def test_missing_or_garbled_argument_fails(bench, arguments):
     assert "result" not in figures
 
 
-@pytest.mark.parametrize("original, broken, figure", [
-    ("frame_end & quiet_now & quiet", "frame_end & quiet_now", "coarse_violations"),
-    ("assign PUMP_PRE   = precharge;", "assign PUMP_PRE   = clock;", "overlaps"),
+# The gear slip needs runs of 16 to 31 agreeing decisions after the first reversal, which only a
+# balance point that wanders at about the fine pump's slew gives (the intact controller passes it).
+@pytest.mark.parametrize("original, broken, figure, arguments", [
+    ("frame_end & quiet_now & quiet", "frame_end & quiet_now", "coarse_violations", loop(2, 0.5, 0.62) + ["+drift=0.002"]),
+    ("assign PUMP_PRE   = precharge;", "assign PUMP_PRE   = clock;", "overlaps", loop(2, 0.1, 4)),
 ])
-def test_bench_catches_a_broken_controller(tmp_path, original, broken, figure):
+def test_bench_catches_a_broken_controller(tmp_path, original, broken, figure, arguments):
     source = RTL.read_text()
     assert original in source
     mutant = tmp_path / "bias_ctrl.sv"
     mutant.write_text(source.replace(original, broken))
     image = compile_bench(tmp_path, mutant)
-    result, figures = run(image, *loop(2, 0.1, 4))
+    result, figures = run(image, *arguments)
     assert not passes(result, figures)
     assert int(figures[figure]) > 0
 

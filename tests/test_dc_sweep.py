@@ -122,10 +122,34 @@ def test_output_moving_between_edges_fails_the_run():
         dc_sweep.run_checks(waves, VDDL, VB0)
 
 
+def test_outputs_rising_with_the_rails_before_the_first_edge_stand():
+    waves = run([100])
+    time = waves["time"]
+    # SAMPLE comes up with VDDL during reset, 0.3 us into the run
+    waves["v(xadc.sample)"] = np.where(time < 0.3e-6, 0.0, waves["v(xadc.sample)"])
+    dc_sweep.run_checks(waves, VDDL, VB0)
+    # the same move one clock later is a stray edge
+    waves["v(xadc.sample)"] = np.where((time > 10e-6) & (time < 10.3e-6), 0.0, waves["v(xadc.sample)"])
+    with pytest.raises(dc_sweep.FrameError, match="sample"):
+        dc_sweep.run_checks(waves, VDDL, VB0)
+
+
 def test_vb_away_from_its_start_fails_the_run():
     waves = run([100])
-    with pytest.raises(dc_sweep.FrameError, match="VB starts"):
+    with pytest.raises(dc_sweep.FrameError, match="first clock edge"):
         dc_sweep.run_checks(waves, VDDL, VB0 + 0.01)
+
+
+def test_vb_is_judged_at_the_first_clock_edge():
+    # held at the balance point up to the first edge, then free: the run stands
+    waves = run([100])
+    time = waves["time"]
+    waves["v(xadc.vb)"] = np.where(time < 5.5e-6, VB0, VB0 + 0.01)
+    dc_sweep.run_checks(waves, VDDL, VB0)
+    # right at t = 0 but 2 mV off by the first edge: the run fails
+    waves["v(xadc.vb)"] = np.where(time < 4.5e-6, VB0, VB0 - 0.002)
+    with pytest.raises(dc_sweep.FrameError, match="first clock edge"):
+        dc_sweep.run_checks(waves, VDDL, VB0)
 
 
 def test_input_sources_step_at_each_frame():

@@ -36,12 +36,12 @@ Figures come from the sign-off run of `make check` on the schematic netlists (sp
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| dc_typical | 2 LSB | no sweep yet: on the stand-in the frame at code 32 fails its operating point; one frame at the centre of code 512 read 512 | dc_sweep, tt, schematic, stand-in; bench/step_study.py for the single frame; the kit's model stops the frame at its operating point |
-| dc_corners | 3 LSB | not measured | dc_sweep, stand-in at tt in CI, ss_cold and ff_hot not run yet |
-| dc_monotonic | 0 steps | not measured | as dc_corners |
-| dc_decided | 100% | 2.7% at tt for one frame; the comparator alone takes 98.96% at ss_cold | dc_sweep frame, tt, schematic, stand-in; comparator_timing, ss_cold, schematic |
-| power_typical | 150 nW | 175 nW for one frame (131 nW logic rail, 43.8 nW core rail), not met | dc_sweep frame, tt, schematic, stand-in |
-| replica_centre, bias_settle | 8% of VDD, 2 ms | 45.5 to 45.8% and not settled by 2.6 ms at ff_hot (5 of 6 samples), not met; 46.47 to 46.72% and not settled by 2.6 ms at tt on the stand-in (6 samples), not met | bias_startup, schematic, kit's model, which stops 13 of the 18 runs at a logic edge; stand-in at tt with 6 samples |
+| dc_typical | 2 LSB | 0.46 LSB after offset and gain removal, 16 inputs, codes 6 to 1019, gain 1.055, met on the stand-in | dc_sweep, tt, schematic, stand-in (bench/standin.py --corner tt); the kit's model stops the frames at a logic edge (67.5 us) |
+| dc_corners | 3 LSB | 0.46 LSB at tt; one ss_cold frame at the centre of code 512 read 512 | dc_sweep, stand-in at tt in CI; ss_cold and ff_hot sweeps not run yet (make standin) |
+| dc_monotonic | 0 steps | 0 at tt | as dc_corners |
+| dc_decided | 100% | 2.23% at tt; one ss_cold frame 84.2%; the comparator alone takes 98.96% at ss_cold | dc_sweep, tt, schematic, stand-in; a single ss_cold frame on the stand-in; comparator_timing, ss_cold, schematic |
+| power_typical | 150 nW | 180.7 nW (136.6 nW logic rail, 43.9 nW core rail, 0.19 nW clock drive), not met | dc_sweep, tt, schematic, stand-in |
+| replica_centre, bias_settle | 8% of VDD, 2 ms | not met: before the repairs of doc/notes/bias-loop-not-settling-on-stand-in.md and doc/notes/vmid-refresh-kick.md the six tt samples ran to 2.6 ms at 46.44 to 46.72%; after them a nominal run enters the band at 0.25 ms and leaves it at a VMID refresh (22.9%); the kit's model stopped 13 of 18 runs of the earlier netlist at a logic edge, and its ff_hot samples missed at 45.5 to 45.8% | bias_startup, tt, schematic, stand-in (6 samples in .ci/run, a nominal 0.5 ms run); kit's model at the three corners |
 | comparator_noise | 170 uV | 157.3 uV (tt), 156.0 uV (ss_cold), 168.5 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
 | core_decision (core) | 6.25 us | 0.284 us (tt), 0.036 us (ff_hot), no decision in the phase at ss_cold | core_decision, extracted core |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
@@ -54,9 +54,9 @@ The drawn core has zero DRC errors in the kit's deck and matches its schematic i
 On a fresh machine with the tools of the project's machine image (ngspice, Yosys, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT and `signoff`), from the project's root:
 
 ```
-make adc      # synthesizes the logic and runs the whole converter at tt, printing its codes and figures
+make adc      # synthesizes the logic and runs the whole converter at tt on the stand-in, printing its codes and figures
 make check    # synthesizes the logic, draws the core, runs the tests, prints signoff/pending, runs the sign-off
-              # of signoff/adc.toml and signoff/core.toml, and then the stand-in at tt
+              # of signoff/adc.toml and signoff/core.toml, with the stand-in at tt beside them
 make standin  # the stand-in at every corner and mismatch sample of the locked rows, about 15 CPU-hours
 ```
 

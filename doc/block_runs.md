@@ -79,18 +79,31 @@ bench/step_study.py runs the whole converter on the rebuilt partition model, a l
 
 ## Bias control loop
 
-`make bias-ctrl-loop` runs the Icarus bench rtl/tb_bias_ctrl.sv under pytest. It closes the loop through a real-number replica, VREP = VDD/2 - gain (VB - VB0), with a first-order lag of time constant tau, and fails on a coarse step after the first reversal that 32 agreeing decisions did not precede and on any overlap of a precharge and a share enable. Each case ran 600 clocks with a band of 3% of VDD, on the RTL, with the same figures on the gate netlist for the cases run there.
+`make bias-ctrl-loop` runs the Icarus bench rtl/tb_bias_ctrl.sv under pytest. It closes the loop through a real-number replica, VREP = VDD/2 - gain (VB - VB0), with a first-order lag of time constant tau, and fails on a coarse step after the first reversal that 32 agreeing decisions did not precede and on any overlap of a precharge and a share enable. Each case ran 600 clocks with a band of 3% of VDD, on the RTL, with the 10 fF fine pump (step 1/200) and the coarse 80 fF. Every case below passed.
 
 | Gain | VB0 (of VDD) | tau 1 us: clocks to settle / worst % | tau 4 us | tau 10 us |
 |---|---|---|---|---|
-| 2 | 0.1 | 3 / 0.44 | 3 / 0.39 | 51 / 0.32 |
-| 2 | 0.5 | 17 / 0.16 | 18 / 0.20 | 28 / 0.11 |
-| 2 | 0.9 | 56 / 0.45 | 56 / 0.39 | 56 / 0.33 |
-| 5 | 0.1 | 22 / 1.11 | 22 / 0.98 | 54 / 0.81 |
-| 5 | 0.5 | 19 / 0.41 | 18 / 0.50 | 35 / 0.27 |
-| 5 | 0.9 | 58 / 1.11 | 58 / 0.98 | 58 / 0.82 |
+| 2 | 0.1 | 3 / 0.89 | 3 / 0.78 | 49 / 0.65 |
+| 2 | 0.5 | 17 / 0.25 | 18 / 0.15 | 24 / 0.19 |
+| 2 | 0.9 | 56 / 0.89 | 56 / 0.78 | 56 / 0.65 |
+| 5 | 0.1 | 13 / 2.23 | 13 / 1.95 | 51 / 1.62 |
+| 5 | 0.5 | 19 / 0.63 | 18 / 0.38 | 28 / 0.47 |
+| 5 | 0.9 | 58 / 2.22 | 58 / 1.95 | 58 / 1.62 |
 
-At the measured time constants of the eight-unit replica (0.026 us at ff_hot, 0.62 us at tt, 34.8 us at ss_cold) the loop settles in 20 to 96 clocks with a worst error of 1.3% of VDD and no coarse limit cycle. With the single unit's 121 us it cycles through the coarse gear at gains 2 to 5, and the bench keeps that case as an expected failure.
+At the measured time constants of the eight-unit replica (0.026 us at ff_hot, 0.62 us at tt, 34.8 us at ss_cold) the loop settles in 3 to 80 clocks with a worst error of 2.49% of VDD and no coarse step in the window. With a balance point that wanders in a triangle at 0.00094 VDD a clock (the drift that VB had to follow on the stand-in at tt), it settles in 20 clocks with a worst error of 1.77% (gain 5) and 2.47% (gain 7) and a longest run of 3 agreeing decisions. With the 5 fF pump the one-unit replica (121 us at ss_cold) cycled through the coarse gear; with the 10 fF pump it misses the settle at VB0 = 0.55 VDD and settles at 0.72 VDD, so that case is a listed miss (tests/misses.md).
+
+## Whole converter on the stand-in
+
+`bench/standin.py --corner tt` (run by `make check`) ran dc_sweep on the rebuilt partition model at tt, schematic, 20 ns step, with the LOW decision and the 10 fF fine pump and before the divider's second switch: 8 runs of a lead-in frame and two measured frames, 21,659 s of CPU in all (about 52 min on 8 threads).
+
+| Input code | 32 | 96 | 160 | 224 | 288 | 352 | 416 | 480 | 544 | 608 | 672 | 736 | 800 | 864 | 928 | 992 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Output code | 6 | 73 | 141 | 208 | 276 | 343 | 411 | 478 | 546 | 613 | 681 | 748 | 816 | 884 | 951 | 1019 |
+| Replica at first compare (% of VDD) | 4.86 | 0.21 | 4.78 | 0.55 | 4.61 | 0.73 | 4.27 | 0.99 | 4.18 | 0.88 | 4.45 | 0.53 | 5.38 | 0.37 | 4.84 | 0.51 |
+
+error_lsb 0.4627 after offset and gain removal, gain 1.055 (the top-plate parasitic), no non-monotonic step, no end code, slowest decision 2.23% of its phase, no unresolved decision, power 180.7 nW (136.6 nW from VDDL, 43.9 nW from VDD, 0.19 nW of clock drive), logic rail quiet current at most 232 nA. The first frame of each run reads the replica 4 to 5% from VDD/2 because the lead-in's coarse step is still being walked back.
+
+The same bench code on the kit's model stopped at 67.5 us with "timestep too small" (signoff sim, tt).
 
 ## Not run yet
 
