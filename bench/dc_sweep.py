@@ -226,7 +226,10 @@ def main():
     vddl = float(os.environ["SIGNOFF_VDDL"])
     run = Path(os.environ["SIGNOFF_DIR"])
     codes = transfer.test_codes()
-    workers = int(os.environ.get("BENCH_THREADS", os.cpu_count() or 2))
+    # one run at a time unless the caller gives threads: on the kit's model every run stops at a
+    # logic edge and the first stop ends the sweep, so parallel runs there only burn CPU; the
+    # stand-in gives the sweep the machine's threads
+    workers = int(os.environ.get("BENCH_THREADS", 1))
     runner = Runner()
 
     try:

@@ -94,7 +94,7 @@ At the measured time constants of the eight-unit replica (0.026 us at ff_hot, 0.
 
 ## Whole converter on the stand-in
 
-`bench/standin.py --corner tt` (run by `make check`) ran dc_sweep on the rebuilt partition model at tt, schematic, 20 ns step, with the LOW decision and the 10 fF fine pump and before the divider's second switch: 8 runs of a lead-in frame and two measured frames, 21,659 s of CPU in all (about 52 min on 8 threads).
+`bench/standin.py --corner tt` ran dc_sweep on the rebuilt partition model at tt, schematic, 20 ns step, with the LOW decision and the 10 fF fine pump and before the divider's second switch: 8 runs of a lead-in frame and two measured frames, 21,659 s of CPU in all (about 52 min on 8 threads).
 
 | Input code | 32 | 96 | 160 | 224 | 288 | 352 | 416 | 480 | 544 | 608 | 672 | 736 | 800 | 864 | 928 | 992 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
