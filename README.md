@@ -36,12 +36,12 @@ Figures come from the sign-off run of `make check` on the schematic netlists (sp
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| dc_typical | 2 LSB | 0.46 LSB after offset and gain removal, 16 inputs, codes 6 to 1019, gain 1.055, met on the stand-in | dc_sweep, tt, schematic before the divider's top switch, stand-in (bench/standin.py --corner tt); the kit's model stops the frames at a logic edge (67.5 us) |
+| dc_typical | 2 LSB | 0.46 LSB after offset and gain removal, 16 inputs, codes 6 to 1019, gain 1.055, met on the stand-in | dc_sweep, tt, schematic, stand-in (bench/standin.py --corner tt in .ci/run on a clean clone); the kit's model stops the frames at a logic edge (67.5 us at tt) |
 | dc_corners | 3 LSB | 0.46 LSB at tt; one ss_cold frame at the centre of code 512 read 512 | dc_sweep, stand-in at tt in CI; ss_cold and ff_hot sweeps not run yet (make standin) |
 | dc_monotonic | 0 steps | 0 at tt | as dc_corners |
-| dc_decided | 100% | 2.23% at tt; one ss_cold frame 84.2%; the comparator alone takes 98.96% at ss_cold | dc_sweep, tt, schematic, stand-in; a single ss_cold frame on the stand-in; comparator_timing, ss_cold, schematic |
-| power_typical | 150 nW | 180.7 nW (136.6 nW logic rail, 43.9 nW core rail, 0.19 nW clock drive), not met | dc_sweep, tt, schematic, stand-in |
-| replica_centre, bias_settle | 8% of VDD, 2 ms | not met: before the repairs of doc/notes/bias-loop-not-settling-on-stand-in.md and doc/notes/vmid-refresh-kick.md the six tt samples ran to 2.6 ms at 46.44 to 46.72%; after them a nominal run enters the band at 0.25 ms and leaves it at a VMID refresh (22.9%); the kit's model stopped 13 of 18 runs of the earlier netlist at a logic edge, and its ff_hot samples missed at 45.5 to 45.8% | bias_startup, tt, schematic, stand-in (6 samples before the divider's top switch, bench/standin.py --corner tt; a nominal 0.5 ms run after it); kit's model at the three corners |
+| dc_decided | 100% | 2.24% at tt; one ss_cold frame 84.2%; the comparator alone takes 98.96% at ss_cold | dc_sweep, tt, schematic, stand-in; a single ss_cold frame on the stand-in; comparator_timing, ss_cold, schematic |
+| power_typical | 150 nW | 180.6 nW (136.7 nW logic rail, 43.7 nW core rail, 0.19 nW clock drive), not met | dc_sweep, tt, schematic, stand-in |
+| replica_centre, bias_settle | 8% of VDD, 2 ms | not met: before the repairs of doc/notes/bias-loop-not-settling-on-stand-in.md and doc/notes/vmid-refresh-kick.md the six tt samples ran to 2.6 ms at 46.44 to 46.72%; after them a nominal run enters the band at 0.25 ms and leaves it at a VMID refresh (22.9%); the kit's model stopped 13 of the 18 runs at a logic edge and the other 5 had not ended at the spec check's 3600 s limit; on the earlier netlist its ff_hot samples missed at 45.5 to 45.8% | bias_startup, tt, schematic, stand-in (6 samples before the divider's top switch, bench/standin.py --corner tt; a nominal 0.5 ms run after it); kit's model at the three corners |
 | comparator_noise | 170 uV | 157.3 uV (tt), 156.0 uV (ss_cold), 168.5 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
 | core_decision (core) | 6.25 us | 0.284 us (tt), 0.036 us (ff_hot), no decision in the phase at ss_cold | core_decision, extracted core |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
