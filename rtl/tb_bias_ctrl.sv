@@ -63,7 +63,7 @@ module tb_bias_ctrl;
 
     // The balance point wanders by drift (units of VDD a clock) in a triangle of 128 clocks, as
     // the drift of VMID between refreshes moves it on transistors, where VREP follows VMID with
-    // about nine times the gain that it has from the bulk.
+    // about six times the gain that it has from the bulk (45 against 7 at tt on the stand-in).
     real balance = 0.0;
     int  wander = 0;
 

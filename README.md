@@ -41,7 +41,7 @@ Figures come from the sign-off run of `make check` on the schematic netlists (sp
 | dc_monotonic | 0 steps | 0 at tt | as dc_corners |
 | dc_decided | 100% | 2.24% at tt; one ss_cold frame 84.2%; the comparator alone takes 98.96% at ss_cold | dc_sweep, tt, schematic, stand-in; a single ss_cold frame on the stand-in; comparator_timing, ss_cold, schematic |
 | power_typical | 150 nW | 180.6 nW (136.7 nW logic rail, 43.7 nW core rail, 0.19 nW clock drive), not met | dc_sweep, tt, schematic, stand-in |
-| replica_centre, bias_settle | 8% of VDD, 2 ms | not met: before the repairs of doc/notes/bias-loop-not-settling-on-stand-in.md and doc/notes/vmid-refresh-kick.md the six tt samples ran to 2.6 ms at 46.44 to 46.72%; after them a nominal run enters the band at 0.25 ms and leaves it at a VMID refresh (22.9%); the kit's model stopped 13 of the 18 runs at a logic edge and the other 5 had not ended at the spec check's 3600 s limit; on the earlier netlist its ff_hot samples missed at 45.5 to 45.8% | bias_startup, tt, schematic, stand-in (6 samples before the divider's top switch, bench/standin.py --corner tt; a nominal 0.5 ms run after it); kit's model at the three corners |
+| replica_centre, bias_settle | 8% of VDD, 2 ms | not met: with the decision sent as HIGH and a 5 fF fine pump the six tt samples ran to 2.6 ms at 46.47 to 46.72%, and with LOW, 10 fF and one divider switch at 46.44 to 46.70% (doc/notes/bias-loop-not-settling-on-stand-in.md, doc/notes/vmid-refresh-kick.md); with the divider's top switch a nominal run enters the band at 0.25 ms and leaves it at a VMID refresh (22.9%); the kit's model stopped 13 of the 18 runs at a logic edge and the other 5 had not ended at the spec check's 3600 s limit; on the earlier netlist its ff_hot samples missed at 45.5 to 45.8% | bias_startup, tt, schematic, stand-in (6 samples with one divider switch, bench/standin.py --corner tt; a nominal 0.5 ms run with two); kit's model at the three corners |
 | comparator_noise | 170 uV | 157.3 uV (tt), 156.0 uV (ss_cold), 168.5 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
 | core_decision (core) | 6.25 us | 0.284 us (tt), 0.036 us (ff_hot), no decision in the phase at ss_cold | core_decision, extracted core |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
