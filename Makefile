@@ -14,7 +14,7 @@ LOGIC := sar_logic bias_ctrl
 sar_logic_SOURCES := rtl/sar_logic.sv
 bias_ctrl_SOURCES := rtl/bias_ctrl.sv
 
-.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture crossings-decks dac-step hold-droop comparator-timing replica-balance replica-step level-up-ramp bias-ctrl-loop block-runs
+.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture crossings-decks dac-step hold-droop comparator-timing replica-balance vmid-refresh replica-step level-up-ramp bias-ctrl-loop block-runs standin-fault
 .SECONDARY:
 
 all: logic
@@ -39,7 +39,7 @@ build/logic/%.spice: build/logic/%.json flow/spice_netlist.py
 
 # whole converter at tt on the stand-in (the kit's model stops at the logic's edges), printing its
 # codes and figures
-adc: logic partition-model
+adc: logic partition-model layout
 	$(PYTHON) bench/standin.py --corner tt --bench dc_sweep --out build/adc; status=$$?; \
 	  cat build/adc/dc_sweep/tt/figures.txt; exit $$status
 
@@ -80,6 +80,9 @@ comparator-timing:
 replica-balance:
 	for corner in $(CORNERS); do signoff sim bench/bias.toml replica_balance --corner $$corner; done
 
+vmid-refresh:
+	for corner in $(CORNERS); do signoff sim bench/bias.toml vmid_refresh --corner $$corner; done
+
 replica-step:
 	for corner in $(CORNERS); do signoff sim bench/level_up.toml replica_step --corner $$corner; done
 
@@ -89,7 +92,7 @@ level-up-ramp:
 bias-ctrl-loop: logic
 	$(PYTHON) -m pytest -q tests/test_bias_ctrl.py
 
-block-runs: dac-step hold-droop comparator-timing replica-balance replica-step level-up-ramp bias-ctrl-loop
+block-runs: dac-step hold-droop comparator-timing replica-balance vmid-refresh replica-step level-up-ramp bias-ctrl-loop
 
 # drawn core, and its picture for the documents
 layout: build/layout/core.gds
@@ -133,8 +136,22 @@ $(PARTITION)/.spiceinit: $(PARTITION)/psp103.osdi
 
 # rows whose benches carry kit logic cells, on the rebuilt partition model at the lock's corners and
 # samples; CI runs the typical corner only, since the whole set takes about 15 CPU-hours
-standin: logic partition-model
+standin: logic partition-model layout
 	$(PYTHON) bench/standin.py
+
+# The stand-in's bias_startup at tt, first sample, on a copy carrying the deliberate bias comparator
+# fault; the fault is caught when replica_centre misses there.
+FAULT_COPY := build/fault_copy/bias_comparator_swapped
+standin-fault: logic partition-model
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)/build
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	cp -r $(PARTITION) build/logic $(FAULT_COPY)/build/
+	cd $(FAULT_COPY) && patch -p1 < $(CURDIR)/tests/faults/bias_comparator_swapped.patch
+	$(MAKE) -C $(FAULT_COPY) layout
+	cd $(FAULT_COPY) && $(PYTHON) bench/standin.py --corner tt --bench bias_startup --samples 1 > $(CURDIR)/build/standin_fault.log 2>&1; \
+	  echo "stand-in exit $$? on the copy with tests/faults/bias_comparator_swapped.patch"
+	cat build/standin_fault.log
+	grep -q "replica_centre at tt sample 1: .* MISSED" build/standin_fault.log
 
 clean:
 	rm -rf build

@@ -29,7 +29,6 @@ def deck():
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice' / 'core.spice'}",
     ]
     body = re.sub(r"(?m)^\.param max_step=\S+", f".param max_step={MAX_STEP}", body)
     return "\n".join(lines) + "\n" + body
@@ -42,9 +41,9 @@ def figures(waves, vddl):
     vb = vector(waves, "v(vb)")
     clock = vector(waves, "v(clk)")
     low = vector(waves, "v(low_logic)")
-    clock_bar = vector(waves, "v(xcore.xbias.ckb)")
-    out1 = vector(waves, "v(xcore.xbias.o1)")
-    out2 = vector(waves, "v(xcore.xbias.o2)")
+    clock_bar = vector(waves, "v(xcore.xbias_ckb)")
+    out1 = vector(waves, "v(xcore.xbias_o1)")
+    out2 = vector(waves, "v(xcore.xbias_o2)")
     if not np.all(np.isfinite(np.column_stack([vdd, vrep, vb, clock, low, clock_bar, out1, out2]))):
         raise ValueError("waveforms hold non-finite values")
 
@@ -114,7 +113,7 @@ def main():
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "bias_startup.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
-    stopped = re.search(r"[Tt]imestep too small[^\n]*", text)
+    stopped = re.search(r"[Tt]imestep too small[^\n]*|point limit: [^\n]*", text)
     try:
         if stopped:
             raise ValueError(stopped.group(0))

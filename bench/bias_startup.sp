@@ -1,7 +1,7 @@
 bias_startup: core and bias_ctrl from a 100 us core supply ramp
 
 * the run ends at the settling limit plus the window, since a later settle misses the row anyway
-.param max_step=200n band=0.08 window=0.6m check_step=0.1m tstop=2.6m
+.param max_step=200n band=0.08 window=0.6m check_step=0.1m tstop=2.6m point_limit=520000
 
 * supplies
 vcore vdd_source 0 pwl(0 0 100u {vdd})
@@ -42,14 +42,22 @@ cgear gear 0 2f
 .csparam check_step={check_step}
 .csparam tstop={tstop}
 .csparam max_step={max_step}
+.csparam point_limit={point_limit}
 .control
-save v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(low_logic) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
+save v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(low_logic) v(xcore.xbias_ckb) v(xcore.xbias_o1) v(xcore.xbias_o2)
 
-* the run ends once the replica has held its band for the window after its last exit
+* the run ends once the replica has held its band for the window after its last exit, and fails
+* once it has taken more time points than point_limit, which only a run grinding through an edge at
+* tiny steps does
 let check = 0.3m
+stop after $&point_limit
 stop when time > $&check
 tran 50n $&tstop 0 $&max_step
 while check < tstop
+  if length(time) ge $&point_limit
+    echo "point limit: $&point_limit time points before the end of the run"
+    quit 1
+  end
   let error = abs(v(vrep) - v(vdd)/2) / (v(vdd) + 1u)
   let outside = error gt band
   let last = vecmax(outside * time)
@@ -59,9 +67,14 @@ while check < tstop
   end
   let check = check + check_step
   delete all
+  stop after $&point_limit
   stop when time > $&check
   resume
 end
-write bias_startup.raw v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(low_logic) v(xcore.xbias.ckb) v(xcore.xbias.o1) v(xcore.xbias.o2)
+if length(time) ge $&point_limit
+  echo "point limit: $&point_limit time points before the end of the run"
+  quit 1
+end
+write bias_startup.raw v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(low_logic) v(xcore.xbias_ckb) v(xcore.xbias_o1) v(xcore.xbias_o2)
 .endc
 .end

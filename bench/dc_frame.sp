@@ -50,9 +50,18 @@ vrelease release 0 pwl(0 1 4u 1 4.01u 0)
 .save v(xadc.dac_n_8) v(xadc.dac_n_7) v(xadc.dac_n_6) v(xadc.dac_n_5) v(xadc.dac_n_4) v(xadc.dac_n_3) v(xadc.dac_n_2) v(xadc.dac_n_1) v(xadc.dac_n_0)
 
 .tran 50n {stop} 0 {max_step}
+.csparam point_limit={point_limit}
 .control
 set filetype=binary
+
+* a run that needs more time points than this is grinding through an edge at tiny steps, so it
+* ends there as a failed run instead of running on
+stop after $&point_limit
 run
+if length(time) ge $&point_limit
+  echo "point limit: $&point_limit time points before the end of the run"
+  quit 1
+end
 write frame.raw
 .endc
 .end

@@ -32,6 +32,9 @@ RUN_FRAMES = 2
 # largest step at which halving it moved no code, compare count or rail power (doc/block_runs.md)
 MAX_STEP = "20n"
 
+# time points a run may take for each microsecond it simulates; the stand-in takes about 80
+POINTS_PER_US = 500
+
 REPLICA_LIMIT_PCT = 8.0
 QUIET_LIMIT = 1e-6
 EDGE_GUARD = 100e-9
@@ -84,7 +87,7 @@ class Runner:
         text = (folder / "run.log").read_text(errors="replace")
         if self.failed.is_set():
             raise FrameError("stopped, an earlier run failed")
-        stopped = re.search(r"[Tt]imestep too small[^\n]*", text)
+        stopped = re.search(r"[Tt]imestep too small[^\n]*|point limit: [^\n]*", text)
         if stopped:
             raise FrameError(stopped.group(0))
         if code:
@@ -137,9 +140,8 @@ def frame_deck(codes, vb0, vdd):
         title,
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'core.spice'}",
         f".include {ROOT / 'spice' / 'sar_adc.spice'}",
-        f".param vb0={vb0:.6g} max_step={MAX_STEP} stop={stop:.6g}",
+        f".param vb0={vb0:.6g} max_step={MAX_STEP} stop={stop:.6g} point_limit={int(POINTS_PER_US * stop * 1e6)}",
         input_source("vinps", codes, vdd, 1),
         input_source("vinns", codes, vdd, -1),
     ]

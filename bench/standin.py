@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "adc.toml"
 PENDING = ROOT / "signoff" / "pending"
 PARTITION = ROOT / "build" / "partition"
+EXTRACTED = ROOT / "build" / "extracted"
 AGREEMENT_DECK = ROOT / "bench" / "partition_check.sp"
 AGREEMENT_LIMIT = 0.02
 LABEL = "stand-in (rebuilt partition model)"
@@ -66,9 +67,25 @@ def header(config, corner, seed):
 KIT_DEVICE = re.compile(r"^[crmdq]\S*\s.*\b(sg13_\w+|cap_cmim|rppd|rhigh|rsil)\b", re.I)
 
 
+def sources(cell):
+    # a drawn cell is simulated as signoff extract wrote it
+    if cell.get("layout"):
+        return [EXTRACTED / f"{cell['name']}.spice"]
+    schematic = cell["schematic"]
+    return [ROOT / path for path in ([schematic] if isinstance(schematic, str) else schematic)]
+
+
+def extract(config, cells):
+    drawn = [cell["name"] for cell in config["cell"] if cell["name"] in cells and cell.get("layout")]
+    for name in drawn:
+        result = subprocess.run(["signoff", "extract", str(CONFIG), name], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode or not (EXTRACTED / f"{name}.spice").is_file():
+            raise SystemExit(f"signoff extract {name} failed: {(result.stdout + result.stderr).strip()}")
+
+
 def netlist(config, cells):
-    schematics = {cell["name"]: ROOT / cell["schematic"] for cell in config["cell"]}
-    text = "".join(schematics[name].read_text() + "\n" for name in cells)
+    files = {cell["name"]: sources(cell) for cell in config["cell"]}
+    text = "".join(path.read_text() + "\n" for name in cells for path in files[name])
     # the kit's devices are subcircuits, so an instance of one must be an x line
     for line in text.splitlines():
         if KIT_DEVICE.match(line):
@@ -147,6 +164,7 @@ def main():
     parser.add_argument("--corner", action="append", help="run only these corners")
     parser.add_argument("--threads", type=int, default=os.cpu_count() or 2)
     parser.add_argument("--out", default=str(ROOT / "build" / "standin"))
+    parser.add_argument("--samples", type=int, help="run only the first mismatch samples of each row")
     args = parser.parse_args()
 
     config, limits = load_config()
@@ -183,6 +201,8 @@ def main():
             if verdict != "agrees":
                 failures.append(f"partition check {name} {figure}")
 
+    extract(config, {cell for name in chosen for cell in benches[name]["cell"]})
+
     # runs that the rows ask for
     rows = [row for row in limits["spec"] if row["figure"].split(".")[0] in chosen]
     runs = {}
@@ -191,7 +211,8 @@ def main():
         for name in row.get("corners", list(corners)):
             if args.corner and name not in args.corner:
                 continue
-            seeds = range(1, row["samples"] + 1) if row.get("samples") else [None]
+            count = min(row["samples"], args.samples) if args.samples else row.get("samples")
+            seeds = range(1, count + 1) if count else [None]
             for seed in seeds:
                 runs.setdefault((bench, name, seed), []).append(row)
 

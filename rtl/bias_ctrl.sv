@@ -92,6 +92,9 @@ module bias_ctrl (
     // switch controls
     // Each select comes straight from a flip-flop that changes at the falling edge, a delay
     // cell before the share phase begins. frame_start changes while the precharge phase is low.
+    // The divider is on for the whole frame-start clock, so TAP has left its floating level and
+    // settled before MID_TRACK joins it to VMID, and it still holds TAP when MID_TRACK opens.
+    assign DIV_EN = frame_start;
     assign PUMP_PRE   = precharge;
     assign PAIR_TRACK = share;
 
@@ -99,7 +102,6 @@ module bias_ctrl (
     sg13g2_and3_1 down_fine_gate (.A(share), .B(step_down), .C(fine), .X(PUMP_DOWN_FINE));
     sg13g2_and3_1 up_coarse_gate (.A(share), .B(step_up), .C(GEAR), .X(PUMP_UP_COARSE));
     sg13g2_and3_1 down_coarse_gate (.A(share), .B(step_down), .C(GEAR), .X(PUMP_DOWN_COARSE));
-    sg13g2_and2_1 divider_gate (.A(precharge), .B(frame_start), .X(DIV_EN));
     sg13g2_and2_1 mid_gate (.A(precharge), .B(frame_start), .X(MID_TRACK));
 
 endmodule

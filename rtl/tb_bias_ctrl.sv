@@ -142,7 +142,9 @@ module tb_bias_ctrl;
             overlaps++;
         if (PAIR_TRACK && (PUMP_PRE || MID_TRACK))
             overlaps++;
-        if ((MID_TRACK || DIV_EN) && (PAIR_TRACK || PUMP_UP_FINE || PUMP_DOWN_FINE || PUMP_UP_COARSE || PUMP_DOWN_COARSE))
+        if (MID_TRACK && (PUMP_UP_FINE || PUMP_DOWN_FINE || PUMP_UP_COARSE || PUMP_DOWN_COARSE))
+            overlaps++;
+        if (MID_TRACK && !DIV_EN)
             overlaps++;
     end
 

@@ -8,12 +8,10 @@ xndivt DIVT DIV_EN VDD VSS sg13_lv_nmos w=2u l=0.13u $ twice the bottom switch, 
 xrtop DIVT TAP VSS rppd w=0.5u l=96.6u b=19 $ 1 Mohm arm, 2 Mohm keeps its power near 2 nW on for one phase in 16 clocks
 xrbot TAP DIVB VSS rppd w=0.5u l=96.6u b=19 $ equal arm, same shape so that the ratio holds at every corner
 xndiv DIVB DIV_EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ about 1 kohm on at VDDL, 0.1% of the arm
-cwtap TAP VSS 2f $ wire estimate
 
 * vmid hold
-xnmid TAP MID_TRACK VMID VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel against hold leakage at ff_hot
+xnmid TAP MID_TRACK VMID VSS sg13_lv_nmos w=0.3u l=0.25u $ half the gate area of 0.3u/0.5u, so half the charge left on VMID at turn-off; the kit draws no narrower device as drawn
 xcmid VMID VSS cap_cmim w=25.8u l=25.8u $ 1 pF holds VMID within 0.5% of VDD over a frame
-cwmid VMID VSS 2f $ wire estimate
 
 * replica
 * eight unit inverters in parallel, so that VREP follows a step of VB in 35 us at ss_cold, where one
@@ -26,21 +24,17 @@ xrep5 VMID VREP VDD VSS VB core_inv
 xrep6 VMID VREP VDD VSS VB core_inv
 xrep7 VMID VREP VDD VSS VB core_inv
 xrep8 VMID VREP VDD VSS VB core_inv
-cwrep VREP VSS 1f $ wire estimate
 
 * sampled pair
 xnsrep VREP PAIR_TRACK SREP VSS sg13_lv_nmos w=0.3u l=0.13u $ same as the vmid side so that injection is common mode
 xnsmid VMID PAIR_TRACK SMID VSS sg13_lv_nmos w=0.3u l=0.13u $ same as the vrep side
 xcsrep SREP VSS cap_cmim w=3.65u l=3.65u $ 20 fF, five times the comparator gate so that the kick stays small
 xcsmid SMID VSS cap_cmim w=3.65u l=3.65u $ equal to the vrep side
-cwsrep SREP VSS 0.5f $ wire estimate
-cwsmid SMID VSS 0.5f $ wire estimate
 
 * bias comparator clock
 * this inverter and every pmos of the comparator and its latch have their n-well at VSS,
 * so they decide before VB has settled
 xck PUMP_PRE CKB VDD VSS VSS core_inv
-cwck CKB VSS 1f $ wire estimate
 
 * bias comparator
 xpt T CKB VDD VSS sg13_lv_pmos w=2u l=0.5u $ tail, twice the pair current for a decision within 2 us at ss_cold
@@ -54,8 +48,6 @@ xnr1 O1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset, a whole low phase to dis
 xnr2 O2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset
 xnr3 P1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset of the internal node, no memory between compares
 xnr4 P2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset
-cwo1 O1 VSS 0.5f $ wire estimate
-cwo2 O2 VSS 0.5f $ wire estimate
 
 * decision latch
 * O2 sets LOW (VREP below VMID) and O1 clears it; both are low in reset, so LOW holds through the
@@ -69,7 +61,6 @@ xpqb1 QC O2 VDD VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the LOW side
 xpqb2 QH LOW QC VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the LOW side
 xnqb1 QH O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the LOW side
 xnqb2 QH LOW VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the LOW side
-cwlow LOW VSS 1f $ wire estimate
 
 * fine pump pair
 xnpfu FU PUMP_PRE VDD VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VDD, small for little injection
@@ -89,6 +80,5 @@ xccd CD VSS cap_cmim w=7.3u l=7.3u $ 80 fF, matched to ccu
 
 * vb decoupling
 xcvb VB VSS cap_cmim w=34.6u l=34.6u $ 1.8 pF, the n-wells on VB bring CB to about 2 pF
-cwvb VB VSS 5f $ wire estimate
 
 .ends bias_gen

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 from pathlib import Path
 
 import numpy as np
@@ -160,3 +161,23 @@ def test_input_sources_step_at_each_frame():
     assert levels[0] == pytest.approx(VDD / 2 + (32 - 511.5) * VDD / 1024)
     assert levels[-1] == pytest.approx(VDD / 2 + (96 - 511.5) * VDD / 1024)
     assert len(levels) == 6
+
+
+def test_run_stopped_at_its_point_limit_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    simulator = tools / "ngspice"
+    simulator.write_text("#!/bin/sh\necho 'point limit: 1000 time points before the end of the run'\nexit 1\n")
+    simulator.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(dc_sweep.FrameError, match="point limit: 1000"):
+        dc_sweep.Runner().run("frame.sp", tmp_path)
+
+
+def test_frame_deck_limits_its_points_by_its_length(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    deck = dc_sweep.frame_deck([32, 96], VB0, VDD)
+    stop = dc_sweep.FIRST_FRAME + 3 * FRAME + 1e-6
+    assert f"point_limit={int(dc_sweep.POINTS_PER_US * stop * 1e6)}" in deck
+    assert "stop after $&point_limit" in deck

@@ -77,6 +77,18 @@ bench/step_study.py runs the whole converter on the rebuilt partition model, a l
 | ss_cold | 0.216 | 0.721 |
 | ff_hot | 0.317 | 0.705 |
 
+## VMID refresh
+
+`make vmid-refresh` runs bench/vmid_refresh.sp on the bias_gen schematic with the kit's model: ideal switch controls as bias_ctrl drives them, the pumps idle and a transconductance on VB in place of the loop. It measures the fifth frame's refresh. Each run takes about a minute.
+
+| Corner | refresh_kick_mv | turnoff_step_mv | tap_floating_share |
+|---|---|---|---|
+| tt | 0.461 | -0.034 | 0.474 |
+| ss_cold | 0.408 | 0.106 | 0.482 |
+| ff_hot | 0.955 | -0.013 | 0.195 |
+
+With the divider on for one phase and xnmid at 0.3u/0.5u the same bench gave a kick of 14.91 mV at ff_hot, where TAP floats to 0.2 VDD between refreshes (doc/notes/vmid-refresh-kick.md).
+
 ## Bias control loop
 
 `make bias-ctrl-loop` runs the Icarus bench rtl/tb_bias_ctrl.sv under pytest. It closes the loop through a real-number replica, VREP = VDD/2 - gain (VB - VB0), with a first-order lag of time constant tau, and fails on a coarse step after the first reversal that 32 agreeing decisions did not precede and on any overlap of a precharge and a share enable. Each case ran 600 clocks with a band of 3% of VDD, on the RTL, with the 10 fF fine pump (step 1/200) and the coarse 80 fF. Every case below passed.
@@ -107,4 +119,4 @@ The same bench code on the kit's model stopped with "timestep too small" at 67.5
 
 ## Not run yet
 
-The VB load-current run at ff_hot, the VMID hold run at ff_hot and the bias-comparator timing run at ss_cold have no bench yet. The crossings are in doc/crossings.md.
+The VB load-current run at ff_hot and the bias-comparator timing run at ss_cold have no bench yet. The crossings are in doc/crossings.md.
