@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, and F12 to F15 from the stand-in runs of the whole converter.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, and F12 to F16 from the stand-in runs of the whole converter.
 
 .. list-table::
    :header-rows: 1
@@ -155,5 +155,10 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - F15
      - With one divider switch TAP floats to VDD between refreshes, and each refresh put 7.5 mV on VMID, which the replica turns into a swing to a rail (doc/notes/vmid-refresh-kick.md).
      - blocks replica_centre, bias_settle
-     - A top switch on the divider, so that TAP keeps its level while the divider is off. Not enough: VMID still moves by about 2 mV at a refresh while it converges, and TAP drifts between refreshes. Next: the divider on for the low phase before the refresh too, and long-channel switches.
-     - bias_startup, tt nominal, stand-in, 0.5 ms: in the band from 0.25 ms, out again at the refresh at 406 us (22.9% of VDD). Open.
+     - A top switch on the divider, so that TAP keeps a level near VDD/2 while the divider is off. TAP then floats to wherever the two off switches' leakage balances (0.2 VDD at ff_hot), so DIV_EN became the frame-start decode itself, on for the whole frame-start clock, and the VMID switch is 0.3u/0.25u, half its gate area.
+     - bias_startup, tt nominal, stand-in, 0.5 ms, top switch only: in the band from 0.25 ms, out again at the refresh at 406 us (22.9% of VDD). vmid_refresh, schematic, kit's model: the refresh kick at ff_hot fell from 14.91 to 0.955 mV and the turn-off step at tt from 0.196 to 0.034 mV. On the extracted core the loop is held off by the wiring's coupling instead (F16). Open.
+   * - F16
+     - The drawn core couples the 1.2 V controls and the bias comparator's switching nodes into VB, VMID, SMID and SREP (6 to 17 fF each, where the schematic estimated 0.5 to 5 fF to VSS), so VB moves 3.7 mV at every PUMP_PRE edge, VMID 5.5 mV at MID_TRACK's falling edge, and the sampled pair takes an offset of tens of millivolts (doc/notes/core-coupling-into-bias-loop.md).
+     - blocks replica_centre, bias_settle
+     - Not yet: the quiet nets' columns and tracks between VSS shields and away from the controls, the sampled pair drawn symmetric, and more current in the bias comparator at ss_cold.
+     - bias_startup, nominal, extracted core, stand-in, 2.6 ms: 31.8% of VDD at tt, 27.4% at ff_hot, and at ss_cold the bias comparator undecided and VB run to VSS. Open.

@@ -10,7 +10,7 @@ xrbot TAP DIVB VSS rppd w=0.5u l=96.6u b=19 $ equal arm, same shape so that the 
 xndiv DIVB DIV_EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ about 1 kohm on at VDDL, 0.1% of the arm
 
 * vmid hold
-xnmid TAP MID_TRACK VMID VSS sg13_lv_nmos w=0.3u l=0.25u $ half the gate area of 0.3u/0.5u, so half the charge left on VMID at turn-off; the kit draws no narrower device as drawn
+xnmid TAP MID_TRACK VMID VSS sg13_lv_nmos w=0.3u l=0.25u $ half the gate area of 0.3u/0.5u, so half the channel charge on VMID at turn-off; narrower fingers get wider contacts
 xcmid VMID VSS cap_cmim w=25.8u l=25.8u $ 1 pF holds VMID within 0.5% of VDD over a frame
 
 * replica
