@@ -86,16 +86,4 @@ xreleasegp GP OUTNB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ turns the lift off withi
 xreleasegn GN OUTPB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xreleasegp
 xreleasekp KPB OUTNB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xreleasegp
 xreleasekn KNB OUTPB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xreleasegp
-
-* wire estimates
-cwtail TAIL VSS 2f $ wire estimate, tail strap over the quad
-cwtailn TAILN VSS 1f $ wire estimate
-cwfp FP VSS 2f $ wire estimate
-cwfn FN VSS 2f $ wire estimate
-cwep EP VSS 2f $ wire estimate
-cwen EN VSS 2f $ wire estimate
-cwlp LP VSS 1f $ wire estimate
-cwln LN VSS 1f $ wire estimate
-cwckn CKN VSS 2f $ wire estimate
-cwckp CKP VSS 2f $ wire estimate
 .ends comparator

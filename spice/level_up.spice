@@ -24,6 +24,7 @@ xoutn OUT A VSS VSS sg13_lv_nmos w=0.15u l=0.5u $ drives one flip-flop input
 xoutp OUT A VDDL VDDL sg13_lv_pmos w=0.15u l=2u $ long, low crowbar while the keeper completes A's rise
 
 * wire estimates
+cwinb INB VSS 0.5f $ wire estimate
 cwa A VSS 1f $ wire estimate
 cwc C VSS 1f $ wire estimate
 cwk K VSS 0.5f $ wire estimate
