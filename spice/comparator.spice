@@ -29,11 +29,11 @@ xcep EP VSS cap_cmim w=5.5u l=5.5u $ about 47 fF, with the detector gate it sets
 xcen EN VSS cap_cmim w=5.5u l=5.5u $ as xcep
 
 * trip detectors, pmos path
-xtrippn GP FP GPS VSS sg13_lv_nmos w=2u l=1u $ n-heavy, trips near 0.14 v on the ramp at ss_cold
-xtrippp GP FP VDD VB sg13_lv_pmos w=0.3u l=0.5u $ weak, a 2u pull-up held the trip above 0.2 v at ss_cold
+xtrippn GP FP GPS VSS sg13_lv_nmos w=4u l=1u $ n-heavy, trips near 0.13 v at ss_cold, 2u fired 0.4 us later with the 8u lifts on its output
+xtrippp GP FP VDD VB sg13_lv_pmos w=0.6u l=0.5u $ weak, a 2u pull-up held the trip above 0.2 v at ss_cold
 xgresetp GP CKP VDD VB sg13_lv_pmos w=0.5u l=0.2u $ restores the detector within the reset phase, its own pull-up is too weak
-xtripnn GN FN GNS VSS sg13_lv_nmos w=2u l=1u $ as xtrippn
-xtripnp GN FN VDD VB sg13_lv_pmos w=0.3u l=0.5u $ as xtrippp
+xtripnn GN FN GNS VSS sg13_lv_nmos w=4u l=1u $ as xtrippn
+xtripnp GN FN VDD VB sg13_lv_pmos w=0.6u l=0.5u $ as xtrippp
 xgresetn GN CKP VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xgresetp
 
 * trip detectors, nmos path
@@ -52,21 +52,21 @@ xsharpen1p KNB KN VDD VB sg13_lv_pmos w=2u l=0.2u $ as xsharpep1
 * the latch nodes rest low and are lifted by the first detector to fire, while the nmos pair pulls the other node down.
 * the nmos regenerate with their gates rising towards vdd, where they are strong, rather than at a metastable point near vdd/2
 * where the pmos of a cross-coupled pair carry almost no current at ss_cold
-xrisep1 LP GP VDD VB sg13_lv_pmos w=4u l=0.2u $ lift from the pmos path, 2u lost 0.5 us at ss_cold and 1u did not resolve
-xrisep2 LP KPB VDD VB sg13_lv_pmos w=4u l=0.2u $ lift from the nmos path, as xrisep1
-xrisen1 LN GN VDD VB sg13_lv_pmos w=4u l=0.2u $ as xrisep1
-xrisen2 LN KNB VDD VB sg13_lv_pmos w=4u l=0.2u $ as xrisep2
-xcrossp LP LN VSS VSS sg13_lv_nmos w=6u l=1u $ must beat both lifts of its side at ff_hot, where both paths fire within 20 ns, 4u did not
-xcrossn LN LP VSS VSS sg13_lv_nmos w=6u l=1u $ as xcrossp
+xrisep1 LP GP VDD VB sg13_lv_pmos w=8u l=0.2u $ lift from the pmos path, 4u decided 0.45 us later at ss_cold
+xrisep2 LP KPB VDD VB sg13_lv_pmos w=8u l=0.2u $ lift from the nmos path, as xrisep1
+xrisen1 LN GN VDD VB sg13_lv_pmos w=8u l=0.2u $ as xrisep1
+xrisen2 LN KNB VDD VB sg13_lv_pmos w=8u l=0.2u $ as xrisep2
+xcrossp LP LN VSS VSS sg13_lv_nmos w=6u l=0.5u $ must beat both lifts of its side at ff_hot, where both paths fire within 20 ns, and splits the latch 50 ns sooner at ss_cold than l = 1u
+xcrossn LN LP VSS VSS sg13_lv_nmos w=6u l=0.5u $ as xcrossp
 xclearp LP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the latch node within the reset phase
 xclearn LN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xclearp
 
 * outputs
 * each output is the inverse of the losing node supplied from the winning one, so it stays low while both nodes rise together
 xoutpn OUTP LN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ holds the output low until the latch has split
-xoutpp OUTP LN LP VB sg13_lv_pmos w=2u l=0.2u $ drives the shifter input
+xoutpp OUTP LN LP VB sg13_lv_pmos w=4u l=0.2u $ drives the shifter input, a sharper edge saves the shifter 0.25 us at ss_cold
 xoutnn OUTN LP VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpn
-xoutnp OUTN LP LN VB sg13_lv_pmos w=2u l=0.2u $ as xoutpp
+xoutnp OUTN LP LN VB sg13_lv_pmos w=4u l=0.2u $ as xoutpp
 xoutpr OUTP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the output in reset, when its pmos source falls with the latch node
 xoutnr OUTN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpr
 
@@ -78,7 +78,7 @@ xsensep OUTPB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ small, light load on the
 xsensepp OUTPB OUTP VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
 xsensen OUTNB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as xsensep
 xsensenp OUTNB OUTN VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
-xcutgp GPS OUTNB VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice the detector nmos, so the trip slows little
+xcutgp GPS OUTNB VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice the detector nmos in w/l, so the trip slows little
 xcutgn GNS OUTPB VSS VSS sg13_lv_nmos w=4u l=0.5u $ as xcutgp
 xcutkp KPS OUTNB VSS VSS sg13_lv_nmos w=1u l=0.5u $ twice its inverter nmos
 xcutkn KNS OUTPB VSS VSS sg13_lv_nmos w=1u l=0.5u $ as xcutkp
