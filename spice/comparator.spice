@@ -19,10 +19,10 @@ xcfn FN VSS cap_cmim w=8.5u l=8.5u $ as xcfp
 * nmos path, decides at high common mode
 * at ss_cold an nmos at vgs = vdd/2 carries about ten times the current per fF of a pmos at vsg = vdd/2, so this path takes the msb
 xtailn TAILN CKP VSS VSS sg13_lv_nmos w=2u l=0.5u $ well above the pair current at vdd/2
-xnp1 EP INP TAILN VSS sg13_lv_nmos w=3u l=1u $ 6u a side, l = 1u carries the most current per fF at ss_cold, about 16 fF a side on the top plate
-xnn1 EN INN TAILN VSS sg13_lv_nmos w=3u l=1u $ cross-quad half, as xnp1
-xnn2 EN INN TAILN VSS sg13_lv_nmos w=3u l=1u $ cross-quad half, as xnp1
-xnp2 EP INP TAILN VSS sg13_lv_nmos w=3u l=1u $ cross-quad half, as xnp1
+xnp1 EP INP TAILN VSS sg13_lv_nmos w=4.5u l=1u $ 9u a side, l = 1u carries the most current per fF at ss_cold, and 6u left the msb 1.4 us slower on the extracted core at ss_cold
+xnn1 EN INN TAILN VSS sg13_lv_nmos w=4.5u l=1u $ cross-quad half, as xnp1
+xnn2 EN INN TAILN VSS sg13_lv_nmos w=4.5u l=1u $ cross-quad half, as xnp1
+xnp2 EP INP TAILN VSS sg13_lv_nmos w=4.5u l=1u $ cross-quad half, as xnp1
 xpresetp EP CKP VDD VB sg13_lv_pmos w=3u l=0.2u ng=2 $ restores the integration node to vdd within 2 us of reset at ss_cold
 xpresetn EN CKP VDD VB sg13_lv_pmos w=3u l=0.2u ng=2 $ as xpresetp
 xcep EP VSS cap_cmim w=5.5u l=5.5u $ about 47 fF, with the detector gate it sets the charge to the trip
@@ -43,30 +43,30 @@ xtripen KN EN VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ as xtripep
 xtripenp KN EN VDD VB sg13_lv_pmos w=24u l=0.2u ng=4 $ as xtripepp
 xkresetp KP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the detector at the reset edge, its own pull-down takes microseconds
 xkresetn KN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xkresetp
-xsharpep1 KPB KP KPS VSS sg13_lv_nmos w=0.5u l=0.5u $ small, light load on the trip node
-xsharpep1p KPB KP VDD VB sg13_lv_pmos w=2u l=0.2u $ as xsharpep1
-xsharpen1 KNB KN KNS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xsharpep1
-xsharpen1p KNB KN VDD VB sg13_lv_pmos w=2u l=0.2u $ as xsharpep1
+xsharpep1 KPB KP KPS VSS sg13_lv_nmos w=2u l=0.5u $ pulls the lift gate and its 30 fF of drawn wiring down, 0.5u took 1 us at ss_cold
+xsharpep1p KPB KP VDD VB sg13_lv_pmos w=2u l=0.2u $ restores the lift gate in reset
+xsharpen1 KNB KN KNS VSS sg13_lv_nmos w=2u l=0.5u $ as xsharpep1
+xsharpen1p KNB KN VDD VB sg13_lv_pmos w=2u l=0.2u $ as xsharpep1p
 
 * latch
 * the latch nodes rest low and are lifted by the first detector to fire, while the nmos pair pulls the other node down.
 * the nmos regenerate with their gates rising towards vdd, where they are strong, rather than at a metastable point near vdd/2
 * where the pmos of a cross-coupled pair carry almost no current at ss_cold
-xrisep1 LP GP VDD VB sg13_lv_pmos w=8u l=0.2u $ lift from the pmos path, 4u decided 0.45 us later at ss_cold
-xrisep2 LP KPB VDD VB sg13_lv_pmos w=8u l=0.2u $ lift from the nmos path, as xrisep1
-xrisen1 LN GN VDD VB sg13_lv_pmos w=8u l=0.2u $ as xrisep1
-xrisen2 LN KNB VDD VB sg13_lv_pmos w=8u l=0.2u $ as xrisep2
-xcrossp LP LN VSS VSS sg13_lv_nmos w=6u l=0.5u $ must beat both lifts of its side at ff_hot, where both paths fire within 20 ns, and splits the latch 50 ns sooner at ss_cold than l = 1u
-xcrossn LN LP VSS VSS sg13_lv_nmos w=6u l=0.5u $ as xcrossp
+xrisep1 LP GP VDD VB sg13_lv_pmos w=12u l=0.2u $ lift from the pmos path, 4u decided 0.45 us later at ss_cold, 16u held both latch nodes up at ff_hot
+xrisep2 LP KPB VDD VB sg13_lv_pmos w=12u l=0.2u $ lift from the nmos path, as xrisep1
+xrisen1 LN GN VDD VB sg13_lv_pmos w=12u l=0.2u $ as xrisep1
+xrisen2 LN KNB VDD VB sg13_lv_pmos w=12u l=0.2u $ as xrisep2
+xcrossp LP LN VSS VSS sg13_lv_nmos w=9u l=0.5u $ must beat both lifts of its side at ff_hot, where both paths fire within 20 ns, so it grows with the lifts
+xcrossn LN LP VSS VSS sg13_lv_nmos w=9u l=0.5u $ as xcrossp
 xclearp LP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the latch node within the reset phase
 xclearn LN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xclearp
 
 * outputs
 * each output is the inverse of the losing node supplied from the winning one, so it stays low while both nodes rise together
 xoutpn OUTP LN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ holds the output low until the latch has split
-xoutpp OUTP LN LP VB sg13_lv_pmos w=4u l=0.2u $ drives the shifter input, a sharper edge saves the shifter 0.25 us at ss_cold
+xoutpp OUTP LN LP VB sg13_lv_pmos w=8u l=0.2u $ drives the shifter input and 30 fF of drawn wiring, a sharper edge saves the shifter 0.25 us at ss_cold
 xoutnn OUTN LP VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpn
-xoutnp OUTN LP LN VB sg13_lv_pmos w=4u l=0.2u $ as xoutpp
+xoutnp OUTN LP LN VB sg13_lv_pmos w=8u l=0.2u $ as xoutpp
 xoutpr OUTP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the output in reset, when its pmos source falls with the latch node
 xoutnr OUTN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpr
 
@@ -80,8 +80,8 @@ xsensen OUTNB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as xsensep
 xsensenp OUTNB OUTN VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
 xcutgp GPS OUTNB VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice the detector nmos in w/l, so the trip slows little
 xcutgn GNS OUTPB VSS VSS sg13_lv_nmos w=4u l=0.5u $ as xcutgp
-xcutkp KPS OUTNB VSS VSS sg13_lv_nmos w=1u l=0.5u $ twice its inverter nmos
-xcutkn KNS OUTPB VSS VSS sg13_lv_nmos w=1u l=0.5u $ as xcutkp
+xcutkp KPS OUTNB VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice its inverter nmos
+xcutkn KNS OUTPB VSS VSS sg13_lv_nmos w=4u l=0.5u $ as xcutkp
 xreleasegp GP OUTNB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ turns the lift off within the phase, no fight once the pull-down is cut
 xreleasegn GN OUTPB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xreleasegp
 xreleasekp KPB OUTNB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xreleasegp
