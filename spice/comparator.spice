@@ -19,14 +19,14 @@ xcfn FN VSS cap_cmim w=8.5u l=8.5u $ as xcfp
 * nmos path, decides at high common mode
 * at ss_cold an nmos at vgs = vdd/2 carries about ten times the current per fF of a pmos at vsg = vdd/2, so this path takes the msb
 xtailn TAILN CKP VSS VSS sg13_lv_nmos w=2u l=0.5u $ well above the pair current at vdd/2
-xnp1 EP INP TAILN VSS sg13_lv_nmos w=4.5u l=1u $ 9u a side, l = 1u carries the most current per fF at ss_cold, and 6u left the msb 1.4 us slower on the extracted core at ss_cold
-xnn1 EN INN TAILN VSS sg13_lv_nmos w=4.5u l=1u $ cross-quad half, as xnp1
-xnn2 EN INN TAILN VSS sg13_lv_nmos w=4.5u l=1u $ cross-quad half, as xnp1
-xnp2 EP INP TAILN VSS sg13_lv_nmos w=4.5u l=1u $ cross-quad half, as xnp1
+xnp1 EP INP TAILN VSS sg13_lv_nmos w=4u l=1u $ 8u a side, l = 1u carries the most current per fF at ss_cold, 9u raised the top-plate parasitic to 6.4% at ff_hot
+xnn1 EN INN TAILN VSS sg13_lv_nmos w=4u l=1u $ cross-quad half, as xnp1
+xnn2 EN INN TAILN VSS sg13_lv_nmos w=4u l=1u $ cross-quad half, as xnp1
+xnp2 EP INP TAILN VSS sg13_lv_nmos w=4u l=1u $ cross-quad half, as xnp1
 xpresetp EP CKP VDD VB sg13_lv_pmos w=3u l=0.2u ng=2 $ restores the integration node to vdd within 2 us of reset at ss_cold
 xpresetn EN CKP VDD VB sg13_lv_pmos w=3u l=0.2u ng=2 $ as xpresetp
-xcep EP VSS cap_cmim w=5.5u l=5.5u $ about 47 fF, with the detector gate it sets the charge to the trip
-xcen EN VSS cap_cmim w=5.5u l=5.5u $ as xcep
+xcep EP VSS cap_cmim w=4.5u l=4.5u $ about 31 fF, with the detector gate and the drawn core's 40 fF of wiring it sets the charge to the trip
+xcen EN VSS cap_cmim w=4.5u l=4.5u $ as xcep
 
 * trip detectors, pmos path
 xtrippn GP FP GPS VSS sg13_lv_nmos w=4u l=1u $ n-heavy, trips near 0.13 v at ss_cold, 2u fired 0.4 us later with the 8u lifts on its output
