@@ -295,10 +295,17 @@ def draw_row(row, well, y):
                 well_box[2] + RING_CLEARANCE + TAP, well_box[3] + RING_CLEARANCE + TAP)
         length = ring[2] - ring[0]
         inner = ring[3] - ring[1] - 2 * TAP
-        pcell("ptap1", {"w": f"{length:.3f}u", "l": f"{TAP}u"}, ring[0], ring[1])
-        pcell("ptap1", {"w": f"{length:.3f}u", "l": f"{TAP}u"}, ring[0], ring[3] - TAP)
-        pcell("ptap1", {"w": f"{TAP}u", "l": f"{inner:.3f}u"}, ring[0], ring[1] + TAP)
-        pcell("ptap1", {"w": f"{TAP}u", "l": f"{inner:.3f}u"}, ring[2] - TAP, ring[1] + TAP)
+        bottom = pcell("ptap1", {"w": f"{length:.3f}u", "l": f"{TAP}u"}, ring[0], ring[1])
+        upper = pcell("ptap1", {"w": f"{length:.3f}u", "l": f"{TAP}u"}, ring[0], ring[3] - TAP)
+        sides = [(pcell("ptap1", {"w": f"{TAP}u", "l": f"{inner:.3f}u"}, x, ring[1] + TAP), x) for x in (ring[0], ring[2] - TAP)]
+        # the PCell's Metal1 inset depends on its length and left 0.175 um at some corners against M1.b's 0.18, so
+        # each side's Metal1 is joined to the bottom and top pieces
+        low = bottom.dbbox_per_layer(layer["m1"]).moved(db.DVector(ring[0], ring[1]))
+        high = upper.dbbox_per_layer(layer["m1"]).moved(db.DVector(ring[0], ring[3] - TAP))
+        for cell, x in sides:
+            strip = cell.dbbox_per_layer(layer["m1"]).moved(db.DVector(x, ring[1] + TAP))
+            rect("m1", strip.left, low.top - 0.1, strip.right, strip.bottom + 0.1)
+            rect("m1", strip.left, strip.top - 0.1, strip.right, high.bottom + 0.1)
         square("via1", ring[0] + TAP / 2, ring[1] + TAP / 2, VIA)
         pins.append(("VSS", ring[0] + TAP / 2, ring[1] + TAP / 2, -1, "m2"))
         left, right, height = ring[0], ring[2], ring[3] - y
@@ -354,11 +361,28 @@ def halves(items):
     return [items[:size], items[size:]]
 
 
+def take(pairs, names):
+    """Removes the pairs that hold the named devices from pairs and returns them in the order named."""
+    chosen = []
+    for name in names:
+        pair = next(pair for pair in pairs if "comparator." + name in (pair[0]["name"], pair[1]["name"]))
+        pairs.remove(pair)
+        chosen.append(pair)
+    return chosen
+
+
+# rows from the bottom: nmos, nmos, capacitors, pmos, pmos
+# the integration capacitors sit between the two input quads with the detectors' nmos beside them, and the latch
+# and its lifts take the rows next to that band, so that no integration or latch node spans all five rows
 n_quad = quad_rows(comparator_pairs["nmos"], "VSS", ("xnp1", "xnp2"))
 p_quad = quad_rows(comparator_pairs["pmos VB"], "VB", ("xinp1", "xinp2"))
-n_rest, p_rest = halves(comparator_pairs["nmos"]), halves(comparator_pairs["pmos VB"])
+n_inner = take(comparator_pairs["nmos"], ("xcrossp", "xoutpn", "xclearp", "xoutpr", "xsensep"))
+n_beside = take(comparator_pairs["nmos"], ("xtrippn", "xresetp", "xcutgp", "xsharpep1", "xtripep", "xkresetp", "xcutkp"))
+p_inner = take(comparator_pairs["pmos VB"], ("xrisep1", "xrisep2", "xoutpp", "xtrippp", "xgresetp", "xreleasegp",
+                                          "xreleasekp", "xsharpep1p", "xpresetp", "xtripepp", "xsensepp"))
+n_outer, p_outer = comparator_pairs["nmos"], comparator_pairs["pmos VB"]
 n_central, p_central = halves(comparator_central.get("nmos", [])), halves(comparator_central.get("pmos VB", []))
-capacitor_pairs = comparator_pairs.get("cap_cmim", [])
+capacitor_pairs = take(comparator_pairs["cap_cmim"], ("xcfp", "xcep"))
 
 # column region on the comparator's axis
 comparator_nets = sorted({net for device in comparator for net in device["nets"]
@@ -379,11 +403,11 @@ for index, net in enumerate(pair_nets):
 axis_gap = (len(axis_nets) / 2 + len(pair_nets) + 2.5) * COLUMN_PITCH
 
 comparator_rows = [
-    (None, mirrored_row(n_quad[0] + n_rest[0], n_central[0], 0.0, axis_gap, None)),
-    (None, mirrored_row(n_quad[1] + n_rest[1], n_central[1], 0.0, axis_gap, None)),
-    ("VB", mirrored_row(p_quad[0] + p_rest[0], p_central[0], 0.0, axis_gap, "VB")),
-    ("VB", mirrored_row(p_quad[1] + p_rest[1], p_central[1], 0.0, axis_gap, "VB")),
-    (None, mirrored_row(capacitor_pairs, comparator_central.get("cap_cmim", []), 0.0, axis_gap, None)),
+    (None, mirrored_row(n_quad[0] + n_outer, n_central[0], 0.0, axis_gap, None)),
+    (None, mirrored_row(n_quad[1] + n_inner, n_central[1], 0.0, axis_gap, None)),
+    (None, mirrored_row(n_beside[:2] + capacitor_pairs + n_beside[2:], [], 0.0, axis_gap, None)),
+    ("VB", mirrored_row(p_quad[0] + p_inner, p_central[0], 0.0, axis_gap, "VB")),
+    ("VB", mirrored_row(p_quad[1] + p_outer, p_central[1], 0.0, axis_gap, "VB")),
 ]
 
 # bias generator, right of the comparator

@@ -7,10 +7,10 @@ xclockp2 CKB CKP VDD VSS VB core_inv
 
 * pmos path, decides at low common mode
 xtailp TAIL CKN VDD VB sg13_lv_pmos w=10u l=0.2u ng=2 $ lifts the tail within 0.3 us of the edge at ss_cold, 2u took 1.5 us
-xinp1 FN INP TAIL VB sg13_lv_pmos w=14u l=0.2u $ 28u a side, l = 0.2u gives the most current per fF of gate, about 35 fF a side on the top plate
-xinn1 FP INN TAIL VB sg13_lv_pmos w=14u l=0.2u $ cross-quad half, as xinp1
-xinn2 FP INN TAIL VB sg13_lv_pmos w=14u l=0.2u $ cross-quad half, as xinp1
-xinp2 FN INP TAIL VB sg13_lv_pmos w=14u l=0.2u $ cross-quad half, as xinp1
+xinp1 FN INP TAIL VB sg13_lv_pmos w=14u l=0.2u ng=2 $ 28u a side, l = 0.2u gives the most current per fF of gate, about 35 fF a side on the top plate
+xinn1 FP INN TAIL VB sg13_lv_pmos w=14u l=0.2u ng=2 $ cross-quad half, as xinp1
+xinn2 FP INN TAIL VB sg13_lv_pmos w=14u l=0.2u ng=2 $ cross-quad half, as xinp1
+xinp2 FN INP TAIL VB sg13_lv_pmos w=14u l=0.2u ng=2 $ cross-quad half, as xinp1
 xresetp FP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the integration node in under 1 us
 xresetn FN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xresetp
 xcfp FP VSS cap_cmim w=8.5u l=8.5u $ about 110 fF, sets the charge integrated to the trip and so the noise
@@ -29,11 +29,11 @@ xcep EP VSS cap_cmim w=4.5u l=4.5u $ about 31 fF, with the detector gate and the
 xcen EN VSS cap_cmim w=4.5u l=4.5u $ as xcep
 
 * trip detectors, pmos path
-xtrippn GP FP GPS VSS sg13_lv_nmos w=4u l=1u $ n-heavy, trips near 0.13 v at ss_cold, 2u fired 0.4 us later with the 8u lifts on its output
-xtrippp GP FP VDD VB sg13_lv_pmos w=0.6u l=0.5u $ weak, a 2u pull-up held the trip above 0.2 v at ss_cold
+xtrippn GP FP GPS VSS sg13_lv_nmos w=6u l=1u $ n-heavy, trips near 0.12 v at ss_cold, 4u decided 0.35 us later on the drawn core
+xtrippp GP FP VDD VB sg13_lv_pmos w=0.9u l=0.5u $ weak, a 2u pull-up held the trip above 0.2 v at ss_cold
 xgresetp GP CKP VDD VB sg13_lv_pmos w=0.5u l=0.2u $ restores the detector within the reset phase, its own pull-up is too weak
-xtripnn GN FN GNS VSS sg13_lv_nmos w=4u l=1u $ as xtrippn
-xtripnp GN FN VDD VB sg13_lv_pmos w=0.6u l=0.5u $ as xtrippp
+xtripnn GN FN GNS VSS sg13_lv_nmos w=6u l=1u $ as xtrippn
+xtripnp GN FN VDD VB sg13_lv_pmos w=0.9u l=0.5u $ as xtrippp
 xgresetn GN CKP VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xgresetp
 
 * trip detectors, nmos path
@@ -52,21 +52,21 @@ xsharpen1p KNB KN VDD VB sg13_lv_pmos w=2u l=0.2u $ as xsharpep1p
 * the latch nodes rest low and are lifted by the first detector to fire, while the nmos pair pulls the other node down.
 * the nmos regenerate with their gates rising towards vdd, where they are strong, rather than at a metastable point near vdd/2
 * where the pmos of a cross-coupled pair carry almost no current at ss_cold
-xrisep1 LP GP VDD VB sg13_lv_pmos w=12u l=0.2u $ lift from the pmos path, 4u decided 0.45 us later at ss_cold, 16u held both latch nodes up at ff_hot
-xrisep2 LP KPB VDD VB sg13_lv_pmos w=12u l=0.2u $ lift from the nmos path, as xrisep1
-xrisen1 LN GN VDD VB sg13_lv_pmos w=12u l=0.2u $ as xrisep1
-xrisen2 LN KNB VDD VB sg13_lv_pmos w=12u l=0.2u $ as xrisep2
-xcrossp LP LN VSS VSS sg13_lv_nmos w=9u l=0.5u $ must beat both lifts of its side at ff_hot, where both paths fire within 20 ns, so it grows with the lifts
-xcrossn LN LP VSS VSS sg13_lv_nmos w=9u l=0.5u $ as xcrossp
+xrisep1 LP GP VDD VB sg13_lv_pmos w=12u l=0.2u ng=2 $ lift from the pmos path, 4u decided 0.45 us later at ss_cold, 16u held both latch nodes up at ff_hot
+xrisep2 LP KPB VDD VB sg13_lv_pmos w=12u l=0.2u ng=2 $ lift from the nmos path, as xrisep1
+xrisen1 LN GN VDD VB sg13_lv_pmos w=12u l=0.2u ng=2 $ as xrisep1
+xrisen2 LN KNB VDD VB sg13_lv_pmos w=12u l=0.2u ng=2 $ as xrisep2
+xcrossp LP LN VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ must beat both lifts of its side at ff_hot, where both paths fire within 20 ns, so it grows with the lifts
+xcrossn LN LP VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ as xcrossp
 xclearp LP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the latch node within the reset phase
 xclearn LN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xclearp
 
 * outputs
 * each output is the inverse of the losing node supplied from the winning one, so it stays low while both nodes rise together
 xoutpn OUTP LN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ holds the output low until the latch has split
-xoutpp OUTP LN LP VB sg13_lv_pmos w=8u l=0.2u $ drives the shifter input and 30 fF of drawn wiring, a sharper edge saves the shifter 0.25 us at ss_cold
+xoutpp OUTP LN LP VB sg13_lv_pmos w=8u l=0.2u ng=2 $ drives the shifter input and 30 fF of drawn wiring, a sharper edge saves the shifter 0.25 us at ss_cold
 xoutnn OUTN LP VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpn
-xoutnp OUTN LP LN VB sg13_lv_pmos w=8u l=0.2u $ as xoutpp
+xoutnp OUTN LP LN VB sg13_lv_pmos w=8u l=0.2u ng=2 $ as xoutpp
 xoutpr OUTP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the output in reset, when its pmos source falls with the latch node
 xoutnr OUTN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpr
 
@@ -78,8 +78,8 @@ xsensep OUTPB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ small, light load on the
 xsensepp OUTPB OUTP VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
 xsensen OUTNB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as xsensep
 xsensenp OUTNB OUTN VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
-xcutgp GPS OUTNB VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice the detector nmos in w/l, so the trip slows little
-xcutgn GNS OUTPB VSS VSS sg13_lv_nmos w=4u l=0.5u $ as xcutgp
+xcutgp GPS OUTNB VSS VSS sg13_lv_nmos w=6u l=0.5u $ twice the detector nmos in w/l, so the trip slows little
+xcutgn GNS OUTPB VSS VSS sg13_lv_nmos w=6u l=0.5u $ as xcutgp
 xcutkp KPS OUTNB VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice its inverter nmos
 xcutkn KNS OUTPB VSS VSS sg13_lv_nmos w=4u l=0.5u $ as xcutkp
 xreleasegp GP OUTNB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ turns the lift off within the phase, no fight once the pull-down is cut
