@@ -29,11 +29,11 @@ xcep EP VSS cap_cmim w=4.5u l=4.5u $ about 31 fF, with the detector gate and the
 xcen EN VSS cap_cmim w=4.5u l=4.5u $ as xcep
 
 * trip detectors, pmos path
-xtrippn GP FP GPS VSS sg13_lv_nmos w=6u l=1u $ n-heavy, trips near 0.12 v at ss_cold, 4u decided 0.35 us later on the drawn core
-xtrippp GP FP VDD VB sg13_lv_pmos w=0.9u l=0.5u $ weak, a 2u pull-up held the trip above 0.2 v at ss_cold
+xtrippn GP FP GPS VSS sg13_lv_nmos w=5u l=1u $ n-heavy, trips near 0.13 v at ss_cold, 4u decided 0.2 us later on the drawn core and 6u left the noise at its limit at ff_hot
+xtrippp GP FP VDD VB sg13_lv_pmos w=0.75u l=0.5u $ weak, a 2u pull-up held the trip above 0.2 v at ss_cold
 xgresetp GP CKP VDD VB sg13_lv_pmos w=0.5u l=0.2u $ restores the detector within the reset phase, its own pull-up is too weak
-xtripnn GN FN GNS VSS sg13_lv_nmos w=6u l=1u $ as xtrippn
-xtripnp GN FN VDD VB sg13_lv_pmos w=0.9u l=0.5u $ as xtrippp
+xtripnn GN FN GNS VSS sg13_lv_nmos w=5u l=1u $ as xtrippn
+xtripnp GN FN VDD VB sg13_lv_pmos w=0.75u l=0.5u $ as xtrippp
 xgresetn GN CKP VDD VB sg13_lv_pmos w=0.5u l=0.2u $ as xgresetp
 
 * trip detectors, nmos path
@@ -78,8 +78,8 @@ xsensep OUTPB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ small, light load on the
 xsensepp OUTPB OUTP VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
 xsensen OUTNB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as xsensep
 xsensenp OUTNB OUTN VDD VB sg13_lv_pmos w=1u l=0.2u $ as xsensep
-xcutgp GPS OUTNB VSS VSS sg13_lv_nmos w=6u l=0.5u $ twice the detector nmos in w/l, so the trip slows little
-xcutgn GNS OUTPB VSS VSS sg13_lv_nmos w=6u l=0.5u $ as xcutgp
+xcutgp GPS OUTNB VSS VSS sg13_lv_nmos w=5u l=0.5u $ twice the detector nmos in w/l, so the trip slows little
+xcutgn GNS OUTPB VSS VSS sg13_lv_nmos w=5u l=0.5u $ as xcutgp
 xcutkp KPS OUTNB VSS VSS sg13_lv_nmos w=4u l=0.5u $ twice its inverter nmos
 xcutkn KNS OUTPB VSS VSS sg13_lv_nmos w=4u l=0.5u $ as xcutkp
 xreleasegp GP OUTNB VDD VB sg13_lv_pmos w=0.5u l=0.2u $ turns the lift off within the phase, no fight once the pull-down is cut
