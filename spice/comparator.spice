@@ -25,7 +25,7 @@ xnn2 EN INN TAILN VSS sg13_lv_nmos w=4u l=1u $ cross-quad half, as xnp1
 xnp2 EP INP TAILN VSS sg13_lv_nmos w=4u l=1u $ cross-quad half, as xnp1
 xpresetp EP CKP VDD VB sg13_lv_pmos w=3u l=0.2u ng=2 $ restores the integration node to vdd within 2 us of reset at ss_cold
 xpresetn EN CKP VDD VB sg13_lv_pmos w=3u l=0.2u ng=2 $ as xpresetp
-xcep EP VSS cap_cmim w=4.5u l=4.5u $ about 31 fF, with the detector gate and the drawn core's 40 fF of wiring it sets the charge to the trip
+xcep EP VSS cap_cmim w=4.5u l=4.5u $ about 31 fF, with the detector gate and about 44 fF of drawn wiring it sets the charge to the trip
 xcen EN VSS cap_cmim w=4.5u l=4.5u $ as xcep
 
 * trip detectors, pmos path
@@ -43,7 +43,7 @@ xtripen KN EN VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ as xtripep
 xtripenp KN EN VDD VB sg13_lv_pmos w=24u l=0.2u ng=4 $ as xtripepp
 xkresetp KP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the detector at the reset edge, its own pull-down takes microseconds
 xkresetn KN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xkresetp
-xsharpep1 KPB KP KPS VSS sg13_lv_nmos w=2u l=0.5u $ pulls the lift gate and its 30 fF of drawn wiring down, 0.5u took 1 us at ss_cold
+xsharpep1 KPB KP KPS VSS sg13_lv_nmos w=2u l=0.5u $ pulls the lift gate and about 26 fF of drawn wiring down
 xsharpep1p KPB KP VDD VB sg13_lv_pmos w=2u l=0.2u $ restores the lift gate in reset
 xsharpen1 KNB KN KNS VSS sg13_lv_nmos w=2u l=0.5u $ as xsharpep1
 xsharpen1p KNB KN VDD VB sg13_lv_pmos w=2u l=0.2u $ as xsharpep1p
@@ -64,7 +64,7 @@ xclearn LN CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xclearp
 * outputs
 * each output is the inverse of the losing node supplied from the winning one, so it stays low while both nodes rise together
 xoutpn OUTP LN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ holds the output low until the latch has split
-xoutpp OUTP LN LP VB sg13_lv_pmos w=8u l=0.2u ng=2 $ drives the shifter input and 30 fF of drawn wiring, a sharper edge saves the shifter 0.25 us at ss_cold
+xoutpp OUTP LN LP VB sg13_lv_pmos w=8u l=0.2u ng=2 $ drives the shifter input and about 31 fF of drawn wiring, a sharper edge saves the shifter 0.25 us at ss_cold
 xoutnn OUTN LP VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ as xoutpn
 xoutnp OUTN LP LN VB sg13_lv_pmos w=8u l=0.2u ng=2 $ as xoutpp
 xoutpr OUTP CKN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ clears the output in reset, when its pmos source falls with the latch node
