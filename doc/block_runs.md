@@ -27,15 +27,33 @@ The run took 8 s.
 
 ## Comparator timing
 
-`make comparator-timing` runs bench/comparator_timing.sp. Every decision has one 6.25 us clock-high phase: 0.5, 0.25, 0.03 and 0.01 LSB of each sign at common modes of VDD/2, VDD/4, VDD/8 and VDD/32, 32 decisions. CK comes from a kit clock gate and CKB from a kit inverter, both shifters are loaded by the two gates that a flip-flop's D pin drives, because the kit flip-flop stopped the kit's model at ss_cold (doc/notes/comparator-flip-flop-stop.md), and VB starts from an initial condition at the balance point. decision_pct covers 0.5, 0.25 and 0.03 LSB. The figures below are on the schematic with the kit's model, for the two-path comparator of doc/notes/comparator-two-paths.md.
+`make comparator-timing` runs bench/comparator_timing.sp. Every decision has one 6.25 us clock-high phase: 0.5, 0.25, 0.03 and 0.01 LSB of each sign at common modes of VDD/2, VDD/4, VDD/8 and VDD/32, 32 decisions. CK comes from a kit clock gate and CKB from a kit inverter, both shifters are loaded by the two gates that a flip-flop's D pin drives, because the kit flip-flop stopped the kit's model at ss_cold (Timing bench stops at the first shifter edge into the kit flip-flop), and VB starts from an initial condition at the balance point. decision_pct covers 0.5, 0.25 and 0.03 LSB. The comparator's schematic carries no wire estimates, since the drawn core's extraction carries its wiring. comparator_noise is run through bench/comparator.toml and through signoff/adc.toml, whose simulator options differ, and core_decision through signoff/core.toml on the extracted core (0.5 LSB of each sign at VDD/2 and VDD/4). The figures below are for the comparator of Comparator with an nmos and a pmos first stage, with the kit's model.
 
-| Corner | Slowest decision | decision_pct | 0.01 LSB | Tail dip | noise_uv | parasitic_pct | CPU (s), timing / noise / dac_step |
-|---|---|---|---|---|---|---|---|
-| ss_cold | 6.18 us (VDD/4, 0.03 LSB), MSB 5.64 us | 98.96 | two cases at VDD/4 undecided at 6.25 us, read as 0 | 24.9 mV | 156.0 uV | 4.82% | 35 / 42 / 22 |
-| tt | 0.166 us | 2.66 | 0.168 us | 26.5 mV | 157.3 uV | 5.33% | 37 / 42 / 23 |
-| ff_hot | 0.023 us | 0.37 | 0.024 us | 24.2 mV | 168.5 uV | 6.00% | 36 / 42 / 23 |
+| Bench | Netlist | Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|---|---|
+| comparator_timing | schematic | slowest decision, 0.03 LSB and above | 4.447 us (VDD/4) | 0.103 us (VDD/2) | 0.013 us (VDD/2) |
+| comparator_timing | schematic | decision_pct | 71.15 | 1.64 | 0.21 |
+| comparator_timing | schematic | MSB, slowest at VDD/2 | 3.023 us | 0.104 us | 0.014 us |
+| comparator_timing | schematic | slowest 0.01 LSB | 4.496 us (VDD/4) | 0.104 us | 0.014 us |
+| comparator_timing | schematic | tail_dip_mv | 27.21 | 29.16 | 26.77 |
+| comparator_timing | schematic | bulk_drift_mv | 9.91 | 14.76 | 42.48 |
+| comparator_noise (bench/comparator.toml) | schematic | noise_uv | 162.38 | 160.75 | 168.84 |
+| comparator_noise (signoff/adc.toml) | schematic | noise_uv | 162.38 | 160.75 | 169.01 |
+| core_decision | extracted | MSB (VDD/2) | 4.928 us | 0.163 us | 0.019 us |
+| core_decision | extracted | VDD/4 | 5.996 us | 0.120 us | 0.013 us |
+| dac_step | schematic | parasitic_pct | 4.824 | 5.435 | 6.118 |
 
-The top-plate parasitic misses its 4% target at every corner. With the measured p the DC end inputs still clear the range rule, with room for only 4.1, 3.2 and 1.5 mV of offset at ss_cold, tt and ff_hot. The MSB is decided by an nmos pair and every later bit by a pmos pair, so the offset difference of the two paths (about 2.6 mV, one sigma, from the kit's matching figures) acts like an error of the MSB capacitor, and no trim removes it. The comparator puts about 101 um2 of p+ on VB against the 20 um2 of the pump rule.
+Every decision has the right sign, and no 0.01 LSB decision is left undecided. The tail dip at tt is 0.84 mV under its 30 mV budget. The drawn core decides VDD/4 at 96% of the phase at ss_cold, and the noise at ff_hot is 1 uV under its limit, so neither has much margin (Drawn comparator missed its phase at ss_cold).
+
+| Run | CPU (s) a corner, ss_cold / tt / ff_hot |
+|---|---|
+| comparator_timing, bench/comparator.toml | 44.6 / 46.7 / 53.1 |
+| comparator_noise, bench/comparator.toml | 50.6 / 51.3 / 58.7 |
+| comparator_noise, signoff/adc.toml | 46.6 / 46.1 / 42.9 |
+| dac_step, bench/dac.toml | 24.9 / 28.9 / 29.0 |
+| signoff run signoff/core.toml (DRC, LVS, extraction, core_decision at three corners) | 565 in all, 193 s of wall time |
+
+The CPU times are user seconds of the whole command on one thread a simulation. The core run simulates its three corners at once. With the measured p, the DC end inputs clear the range rule with room for 4.1, 2.8 and 0.9 mV of offset at ss_cold, tt and ff_hot. The MSB is decided by an nmos pair and every later bit by a pmos pair, so the offset difference of the two paths (about 2.4 mV, one sigma, from the kit's matching figures) acts like an error of the MSB capacitor, and no trim removes it. The comparator puts about 213 um of pmos width on VB.
 
 ## Level shifter on the ramp
 

@@ -13,7 +13,7 @@ Most of this wiring is the cost of the row and channel style of the layout. Each
 The schematic now carries no wire estimates on the comparator, and three changes were made:
 
 - The nmos pair went from 6u to 8u a side and its integration capacitors from 5.5u to 4.5u, since the wiring integrates charge in the same way as the capacitors.
-- The lift gate inverter of the nmos path, the lifts, the latch pair and the output pmos were widened, so that they drive their drawn wiring. The pmos-path detector went from 2u to 5u, which lowers its trip level from 0.14 V to 0.13 V at ss_cold.
+- The lift gate inverter of the nmos path, the lifts, the latch pair and the output pmos were widened, so that they drive their drawn wiring. The pmos-path detector went from 2u to 5u, which lowers its trip level at ss_cold from 0.145 V to 0.130 V.
 - The integration capacitors now sit in a band between the nmos and pmos input quads with the detectors' nmos beside them, and the latch devices take the rows next to that band. FP fell from 46.9 to 36.7 fF, GP from 32.8 to 23.1 fF, KPB from 32.9 to 26.3 fF and LP from 56.3 to 42.6 fF. OUTP, EP and INP stayed near 31, 44 and 32 fF.
 
 core_decision now also decides 0.5 LSB at VDD/4, where the pmos path decides. At ss_cold the extracted core decides the MSB in 4.93 us and VDD/4 in 6.00 us, 79% and 96% of the phase. The margin at VDD/4 is small, and more of it needs less wiring on FP, GP, LP and OUTP than the row and channel style gives.
