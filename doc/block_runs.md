@@ -1,6 +1,6 @@
 # Block runs
 
-These runs sit outside the sign-off. Each is a make target, and its figures below were read from its own output. Every figure is on the schematic (spice/*.spice with its estimated wire loads). CPU times are user seconds of the whole `signoff sim` command on one thread.
+These runs sit outside the sign-off. Each is a make target, and its figures below were read from its own output. Every figure is on the schematic. The drawn blocks (comparator, bias generator, core inverter) carry no wire estimates, because the converter's benches simulate the drawn core's extraction; the other blocks keep their estimates. CPU times are user seconds of the whole `signoff sim` command on one thread.
 
 ## DAC step
 
@@ -12,7 +12,7 @@ These runs sit outside the sign-off. Each is a make target, and its figures belo
 | ss_cold | 0.0112 | 10.26 | 0.0517 | 0.0052 | 9.06% | 24 |
 | ff_hot | 0.0065 | 0.42 | 0.0039 | 0.0114 | 11.37% | 23 |
 
-The steps settle with margin at every corner. The top-plate parasitic misses its limit of 4% at every corner. Most of it is the gate of the comparator's input pair (4 devices of 70u/0.2u, about 170 fF a side), with 40 fF of array wiring and 20 fF of route estimated. With a 15 fF estimate in place of the comparator, p was 2.4 to 3.0% in the same bench.
+These figures are of the first comparator. With the present comparator dac_step gives a top-plate parasitic of 5.435% (tt), 4.824% (ss_cold) and 6.118% (ff_hot); the step errors were not tabulated again. The steps settle with margin at every corner. The top-plate parasitic misses its limit of 4% at every corner. Most of it is the gate of the comparator's input pair (4 devices of 70u/0.2u, about 170 fF a side), with 40 fF of array wiring and 20 fF of route estimated. With a 15 fF estimate in place of the comparator, p was 2.4 to 3.0% in the same bench.
 
 ## Hold droop
 
