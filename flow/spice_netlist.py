@@ -111,6 +111,13 @@ def write(module_name, module, kit, power, ground, out):
         count += 1
         lines.append(f"x{count} " + " ".join(nodes) + f" {kind}")
 
+    # SPICE reads names without case, so two nets that differ only in case would be shorted
+    seen = {}
+    for name in [pin for pin, _, _ in pins] + list(names.values()):
+        other = seen.setdefault(name.lower(), name)
+        if other != name:
+            raise SystemExit(f"{module_name}: nets {other} and {name} differ only in case")
+
     lines.append(f".ends {module_name}")
     out.write("* written by flow/spice_netlist.py from the yosys netlist; do not edit\n")
     out.write("\n".join(lines) + "\n")
