@@ -17,6 +17,11 @@ rclk clk_source clk 100
 vreset reset_source 0 pwl(0 0 5u 0 5.01u {vddl})
 rreset reset_source rst_n 1k
 
+* frame start as sar_logic sends it, high through clock 0 of each frame and 0.3 ns late on the
+* clock as a counter output decoded by one gate, with reset holding clock 0
+vframe frame_source 0 pulse({vddl} 0 6.2503u 100p 100p 187.4999u 200u)
+rframe frame_source frame_start 1k
+
 * main comparator idle
 vck ck_source 0 0
 rck ck_source ck 1k
@@ -29,7 +34,7 @@ rinn input_source inn 100k
 * device under test
 xcore inp inn ck ckb outp outn div_en mid_track pair_track pump_pre up_fine down_fine up_coarse down_coarse low vb vmid vrep vdd 0 core
 xshift low low_logic vdd vddl 0 vb level_up
-xctrl clk rst_n low_logic div_en mid_track pair_track pump_pre up_fine down_fine up_coarse down_coarse gear vddl 0 bias_ctrl
+xctrl clk rst_n frame_start low_logic div_en mid_track pair_track pump_pre up_fine down_fine up_coarse down_coarse gear vddl 0 bias_ctrl
 
 * next stages
 xshiftp outp outp_logic vdd vddl 0 vb level_up

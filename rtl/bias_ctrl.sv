@@ -1,6 +1,7 @@
 module bias_ctrl (
     input  logic CLK,
     input  logic RST_N,
+    input  logic FRAME_START,
     input  logic LOW,
     output logic DIV_EN,
     output logic MID_TRACK,
@@ -34,28 +35,26 @@ module bias_ctrl (
     sg13g2_dlygate4sd1_1 precharge_delay (.A(precharge), .X(precharge_late));
     sg13g2_dlygate4sd1_1 share_delay (.A(share), .X(share_late));
 
-    // frame counter
-    // One divider phase and one gear check per 16 decisions. The count runs in Gray code, which
-    // moves one flip-flop a clock.
-    logic [3:0] frame;
-    logic [3:0] binary;
-    logic [3:0] binary_next;
-    logic       frame_start;
-    logic       frame_end;
+    // frame start
+    // FRAME_START is high through clock 0 of sar_logic's frame. Taken at the falling edge that ends
+    // clock 0, it places the divider phase in the precharge phase of clock 1 and the gear check
+    // on that edge. The register holds the complement, so that reset opens a divider phase at the
+    // first precharge as the free-running counter did.
+    logic frame_end;
+    logic divider_phase;
+    logic divider_wait;
 
-    always_comb begin
-        binary[3] = frame[3];
-        for (int k = 2; k >= 0; k--) binary[k] = binary[k + 1] ^ frame[k];
-    end
+    assign frame_end = FRAME_START;
 
-    assign binary_next = binary + 4'd1;
+    sg13g2_dfrbp_1 frame_register (.CLK(clock_n), .RESET_B(RST_N), .D(~FRAME_START), .Q(divider_wait),
+                                   .Q_N(divider_phase));
 
-    always_ff @(posedge clock_n or negedge RST_N)
-        if (!RST_N) frame <= 4'd0;
-        else        frame <= binary_next ^ (binary_next >> 1);
+    // decision input
+    // LOW comes from a level shifter whose edges last tens of nanoseconds. One buffer takes it,
+    // so that only that buffer conducts through the slow edge.
+    logic low_decision;
 
-    assign frame_start = frame == 4'b0000;
-    assign frame_end   = frame == 4'b1000;
+    sg13g2_buf_1 low_buffer (.A(LOW), .X(low_decision));
 
     // decision and gear
     // LOW says that VREP was below VMID, so VB steps down. It crosses a level shifter whose output
@@ -71,10 +70,10 @@ module bias_ctrl (
     logic quiet;
     logic quiet_now;
 
-    assign reversal  = LOW != step_down;
+    assign reversal  = low_decision != step_down;
     assign quiet_now = ~reversed & ~reversal;
 
-    sg13g2_dfrbp_1 step_register (.CLK(clock_n), .RESET_B(RST_N), .D(LOW), .Q(step_down), .Q_N(step_up));
+    sg13g2_dfrbp_1 step_register (.CLK(clock_n), .RESET_B(RST_N), .D(low_decision), .Q(step_down), .Q_N(step_up));
     sg13g2_dfrbp_1 gear_register (.CLK(clock_n), .RESET_B(RST_N), .Q(fine), .Q_N(GEAR),
                                   .D(reversal | (fine & ~(frame_end & quiet_now & quiet))));
 
@@ -91,7 +90,7 @@ module bias_ctrl (
 
     // switch controls
     // Each select comes straight from a flip-flop that changes at the falling edge, a delay
-    // cell before the share phase begins. frame_start changes while the precharge phase is low.
+    // cell before the share phase begins. divider_phase changes while the precharge phase is low.
     assign PUMP_PRE   = precharge;
     assign PAIR_TRACK = share;
 
@@ -99,7 +98,7 @@ module bias_ctrl (
     sg13g2_and3_1 down_fine_gate (.A(share), .B(step_down), .C(fine), .X(PUMP_DOWN_FINE));
     sg13g2_and3_1 up_coarse_gate (.A(share), .B(step_up), .C(GEAR), .X(PUMP_UP_COARSE));
     sg13g2_and3_1 down_coarse_gate (.A(share), .B(step_down), .C(GEAR), .X(PUMP_DOWN_COARSE));
-    sg13g2_and2_1 divider_gate (.A(precharge), .B(frame_start), .X(DIV_EN));
-    sg13g2_and2_1 mid_gate (.A(precharge), .B(frame_start), .X(MID_TRACK));
+    sg13g2_and2_1 divider_gate (.A(precharge), .B(divider_phase), .X(DIV_EN));
+    sg13g2_and2_1 mid_gate (.A(precharge), .B(divider_phase), .X(MID_TRACK));
 
 endmodule

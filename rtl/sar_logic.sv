@@ -8,7 +8,8 @@ module sar_logic (
     output logic [8:0] DAC_P,
     output logic [8:0] DAC_N,
     output logic [9:0] DOUT,
-    output logic       DONE
+    output logic       DONE,
+    output logic       FRAME_START
 );
 
     // clock tree
@@ -44,8 +45,8 @@ module sar_logic (
             if (n >= first && n <= last && state == gray(4'(n))) in_clocks = 1'b1;
     endfunction
 
-    // sample and done
-    // clocks 0 to 3 are gray codes 00xx and clock 14 is 1001
+    // sample, done and frame start
+    // clocks 0 to 3 are gray codes 00xx, clock 14 is 1001 and clock 0 is 0000
     logic count_3_n;
     logic count_0_n;
 
@@ -53,6 +54,7 @@ module sar_logic (
     sg13g2_inv_1 count_3_inverter (.A(count[3]), .Y(count_3_n));
     sg13g2_inv_1 count_0_inverter (.A(count[0]), .Y(count_0_n));
     sg13g2_nor4_1 done_gate (.A(count_3_n), .B(count[2]), .C(count[1]), .D(count_0_n), .Y(DONE));
+    sg13g2_nor4_1 frame_gate (.A(count[3]), .B(count[2]), .C(count[1]), .D(count[0]), .Y(FRAME_START));
 
     // clock gates
     // Each enable is decoded from the counter, which moves one clock-to-output delay after the
@@ -86,15 +88,41 @@ module sar_logic (
     // k takes decision k + 1 at the falling edge that ends clock 12 - k and is cleared at the
     // falling edge that ends clock 14. Bits 8 to 6, 5 to 3 and 2 to 0 each have a clock gate,
     // and the last gate also takes the last decision.
+    // A group's flip-flops see only the counter states at which its gate opens (gray codes
+    // 0110 0111 0101 1001, 0100 1100 1101 1001 and 1111 1110 1010 1011 1001), so each select and
+    // clear below tests only the counter bits that tell those states apart. A bit is 0 until its
+    // select, which lets it keep its value by an OR.
+    function automatic logic selected(input logic [3:0] state, input integer k);
+        case (k)
+            8:       selected = state[1] & ~state[0];
+            7:       selected = state[1] & state[0];
+            6:       selected = state[2] & ~state[1];
+            5:       selected = ~state[3];
+            4:       selected = state[3] & ~state[0];
+            3:       selected = state[2] & state[0];
+            2:       selected = state[2] & state[0];
+            1:       selected = state[2] & ~state[0];
+            default: selected = ~state[2] & ~state[0];
+        endcase
+    endfunction
+
+    function automatic logic cleared(input logic [3:0] state, input integer k);
+        if (k >= 6)      cleared = state[3];
+        else if (k >= 3) cleared = ~state[2];
+        else             cleared = ~state[1];
+    endfunction
+
     logic decision;
     logic last_decision;
 
-    assign decision = CMP_P;
+    // CMP_P comes from a level shifter whose edges last tens of nanoseconds, and one buffer takes
+    // it, so that only that buffer conducts through the slow edge.
+    sg13g2_buf_1 decision_buffer (.A(CMP_P), .X(decision));
 
     for (genvar k = 0; k <= 8; k++) begin : dac_bit
-        localparam logic [3:0] DECIDE = gray(4'(12 - k));
-
         logic bit_clock;
+        logic select;
+        logic clear;
 
         if (k >= 6) begin : first
             assign bit_clock = first_clock;
@@ -104,22 +132,24 @@ module sar_logic (
             assign bit_clock = last_clock;
         end
 
+        assign select = selected(count, k);
+        assign clear  = cleared(count, k);
+
         always_ff @(posedge bit_clock or negedge RST_N)
             if (!RST_N) begin
                 DAC_P[k] <= 1'b0;
                 DAC_N[k] <= 1'b0;
-            end else if (count == DECIDE) begin
-                DAC_P[k] <= decision;
-                DAC_N[k] <= ~decision;
-            end else if (count == gray(4'd14)) begin
-                DAC_P[k] <= 1'b0;
-                DAC_N[k] <= 1'b0;
+            end else begin
+                DAC_P[k] <= ~clear & (DAC_P[k] | (select & decision));
+                DAC_N[k] <= ~clear & (DAC_N[k] | (select & ~decision));
             end
     end
 
+    // The last decision is taken at every edge of its gate, because the output word reads it at
+    // the rising edge after clock 13 and before the next edge of that gate.
     always_ff @(posedge last_clock or negedge RST_N)
-        if (!RST_N)                  last_decision <= 1'b0;
-        else if (count == gray(4'd13)) last_decision <= decision;
+        if (!RST_N) last_decision <= 1'b0;
+        else        last_decision <= decision;
 
     // output word, taken at the rising edge that starts clock 14
     always_ff @(posedge output_clock or negedge RST_N)

@@ -12,6 +12,7 @@ module tb_bias_ctrl;
     logic CLK = 1'b0;
     logic RST_N = 1'b1;
     logic LOW = 1'b0;
+    logic FRAME_START;
     logic DIV_EN, MID_TRACK, PAIR_TRACK, PUMP_PRE;
     logic PUMP_UP_FINE, PUMP_DOWN_FINE, PUMP_UP_COARSE, PUMP_DOWN_COARSE, GEAR;
 
@@ -51,6 +52,15 @@ module tb_bias_ctrl;
         #1 RST_N = 1'b0;
         #(PERIOD * 0.3) RST_N = 1'b1;
     end
+
+    // sar_logic's frame, whose clock 0 is held by reset and advances at each rising edge
+    int frame_clock = 0;
+
+    always @(posedge CLK or negedge RST_N)
+        if (!RST_N) frame_clock <= 0;
+        else        frame_clock <= #0.2 (frame_clock + 1) % 16;
+
+    assign FRAME_START = frame_clock == 0;
 
     // replica
     // Units of VDD, with VMID at exactly one half. VREP moves towards its static value with a
@@ -151,7 +161,10 @@ module tb_bias_ctrl;
     int divider_errors = 0;
     int clock_count = 0;
 
-    always @(posedge MID_TRACK) divider_phases++;
+    always @(posedge MID_TRACK) begin
+        divider_phases++;
+        if (frame_clock != 1 || CLK !== 1'b1) divider_errors++;
+    end
 
     always @(posedge CLK) if (RST_N) begin
         clock_count++;

@@ -11,7 +11,7 @@ module tb_sar_logic;
     logic       RST_N = 1'b1;
     logic       CMP_P = 1'b0;
     logic       CMP_N = 1'b0;
-    logic       SAMPLE, CK_CMP, DONE;
+    logic       SAMPLE, CK_CMP, DONE, FRAME_START;
     logic [8:0] DAC_P, DAC_N;
     logic [9:0] DOUT;
 
@@ -107,8 +107,8 @@ module tb_sar_logic;
             sample_fall = $realtime;
         end
 
-    always @(CLK or SAMPLE or CK_CMP or DAC_P or DAC_N or DOUT or DONE)
-        if ($time > 2 && $isunknown({SAMPLE, CK_CMP, DAC_P, DAC_N, DOUT, DONE})) begin
+    always @(CLK or SAMPLE or CK_CMP or DAC_P or DAC_N or DOUT or DONE or FRAME_START)
+        if ($time > 2 && $isunknown({SAMPLE, CK_CMP, DAC_P, DAC_N, DOUT, DONE, FRAME_START})) begin
             unknown_outputs++;
             if (unknown_outputs <= 5) $display("FAIL t=%0t: an output is unknown", $time);
         end
@@ -149,6 +149,7 @@ module tb_sar_logic;
         if (index <= 4 && (DAC_P !== 9'd0 || DAC_N !== 9'd0)) fail("a DAC bit is set before the first decision");
         if ((DAC_P & DAC_N) !== 9'd0) fail("a bit is set on both sides");
         if (DONE !== (index == 14)) fail($sformatf("DONE is %b", DONE));
+        if (FRAME_START !== (index == 0)) fail($sformatf("FRAME_START is %b", FRAME_START));
         if (index == 14) begin
             frames_checked++;
             if (DOUT !== expected_code)

@@ -40,8 +40,8 @@ xshiftn OUTN CMP_N VDD VDDL VSS VB level_up
 xshiftb LOW LOW_LOGIC VDD VDDL VSS VB level_up
 
 * logic
-xlogic CLK RST_N CMP_P CMP_N SAMPLE CK_CMP DAC_P_8 DAC_P_7 DAC_P_6 DAC_P_5 DAC_P_4 DAC_P_3 DAC_P_2 DAC_P_1 DAC_P_0 DAC_N_8 DAC_N_7 DAC_N_6 DAC_N_5 DAC_N_4 DAC_N_3 DAC_N_2 DAC_N_1 DAC_N_0 DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 DONE VDDL VSS sar_logic
-xbiasctrl CLK RST_N LOW_LOGIC DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE GEAR VDDL VSS bias_ctrl
+xlogic CLK RST_N CMP_P CMP_N SAMPLE CK_CMP DAC_P_8 DAC_P_7 DAC_P_6 DAC_P_5 DAC_P_4 DAC_P_3 DAC_P_2 DAC_P_1 DAC_P_0 DAC_N_8 DAC_N_7 DAC_N_6 DAC_N_5 DAC_N_4 DAC_N_3 DAC_N_2 DAC_N_1 DAC_N_0 DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 DONE FRAME_START VDDL VSS sar_logic
+xbiasctrl CLK RST_N FRAME_START LOW_LOGIC DIV_EN MID_TRACK PAIR_TRACK PUMP_PRE PUMP_UP_FINE PUMP_DOWN_FINE PUMP_UP_COARSE PUMP_DOWN_COARSE GEAR VDDL VSS bias_ctrl
 
 * wire estimates
 cwtopp TOPP VSS 20f $ wire estimate, array to comparator

@@ -145,6 +145,7 @@ def test_missing_or_garbled_argument_fails(bench, arguments):
 @pytest.mark.parametrize("original, broken, figure, arguments", [
     ("frame_end & quiet_now & quiet", "frame_end & quiet_now", "coarse_violations", loop(2, 0.5, 0.62) + ["+drift=0.002"]),
     ("assign PUMP_PRE   = precharge;", "assign PUMP_PRE   = clock;", "overlaps", loop(2, 0.1, 4)),
+    (".D(~FRAME_START)", ".D(FRAME_START)", "divider_errors", loop(2, 0.5, 1)),
 ])
 def test_bench_catches_a_broken_controller(tmp_path, original, broken, figure, arguments):
     source = RTL.read_text()

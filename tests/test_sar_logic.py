@@ -58,7 +58,7 @@ def test_bench_fails_on_a_wrong_code(rtl_bench, offset):
 
 def test_bench_fails_on_an_inverted_decision(tmp_path):
     source = (ROOT / "rtl" / "sar_logic.sv").read_text()
-    broken = source.replace("assign decision = CMP_P;", "assign decision = CMP_N;")
+    broken = source.replace(".A(CMP_P), .X(decision)", ".A(CMP_N), .X(decision)")
     assert broken != source
     mutant = tmp_path / "sar_logic.sv"
     mutant.write_text(broken)
