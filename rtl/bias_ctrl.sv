@@ -50,8 +50,8 @@ module bias_ctrl (
                                    .Q_N(divider_phase));
 
     // decision input
-    // LOW comes from a level shifter whose edges last tens of nanoseconds. One buffer takes it,
-    // so that only that buffer conducts through the slow edge.
+    // The shifter's output stage is sized for one gate input and its edges are slow, so one
+    // buffer takes LOW and only that buffer conducts through the edge.
     logic low_decision;
 
     sg13g2_buf_1 low_buffer (.A(LOW), .X(low_decision));

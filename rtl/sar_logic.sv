@@ -87,39 +87,19 @@ module sar_logic (
     // A decision is CMP_P alone, so an unresolved compare with both outputs low is a 0. DAC bit
     // k takes decision k + 1 at the falling edge that ends clock 12 - k and is cleared at the
     // falling edge that ends clock 14. Bits 8 to 6, 5 to 3 and 2 to 0 each have a clock gate,
-    // and the last gate also takes the last decision.
-    // A group's flip-flops see only the counter states at which its gate opens (gray codes
-    // 0110 0111 0101 1001, 0100 1100 1101 1001 and 1111 1110 1010 1011 1001), so each select and
-    // clear below tests only the counter bits that tell those states apart. A bit is 0 until its
-    // select, which lets it keep its value by an OR.
-    function automatic logic selected(input logic [3:0] state, input integer k);
-        case (k)
-            8:       selected = state[1] & ~state[0];
-            7:       selected = state[1] & state[0];
-            6:       selected = state[2] & ~state[1];
-            5:       selected = ~state[3];
-            4:       selected = state[3] & ~state[0];
-            3:       selected = state[2] & state[0];
-            2:       selected = state[2] & state[0];
-            1:       selected = state[2] & ~state[0];
-            default: selected = ~state[2] & ~state[0];
-        endcase
-    endfunction
-
-    function automatic logic cleared(input logic [3:0] state, input integer k);
-        if (k >= 6)      cleared = state[3];
-        else if (k >= 3) cleared = ~state[2];
-        else             cleared = ~state[1];
-    endfunction
-
+    // and the last gate also takes the last decision. Each select and clear is decoded from the
+    // whole count, so that a D input moves only in a clock in which its gate opens. A bit is 0
+    // until its select, which lets it keep its value by an OR.
     logic decision;
     logic last_decision;
 
-    // CMP_P comes from a level shifter whose edges last tens of nanoseconds, and one buffer takes
-    // it, so that only that buffer conducts through the slow edge.
+    // The shifter's output stage is sized for one gate input and its edges are slow, so one
+    // buffer takes CMP_P and only that buffer conducts through the edge.
     sg13g2_buf_1 decision_buffer (.A(CMP_P), .X(decision));
 
     for (genvar k = 0; k <= 8; k++) begin : dac_bit
+        localparam logic [3:0] DECIDE = gray(4'(12 - k));
+
         logic bit_clock;
         logic select;
         logic clear;
@@ -132,8 +112,8 @@ module sar_logic (
             assign bit_clock = last_clock;
         end
 
-        assign select = selected(count, k);
-        assign clear  = cleared(count, k);
+        assign select = count == DECIDE;
+        assign clear  = count == gray(4'd14);
 
         always_ff @(posedge bit_clock or negedge RST_N)
             if (!RST_N) begin
@@ -145,11 +125,9 @@ module sar_logic (
             end
     end
 
-    // The last decision is taken at every edge of its gate, because the output word reads it at
-    // the rising edge after clock 13 and before the next edge of that gate.
     always_ff @(posedge last_clock or negedge RST_N)
-        if (!RST_N) last_decision <= 1'b0;
-        else        last_decision <= decision;
+        if (!RST_N)                    last_decision <= 1'b0;
+        else if (count == gray(4'd13)) last_decision <= decision;
 
     // output word, taken at the rising edge that starts clock 14
     always_ff @(posedge output_clock or negedge RST_N)
