@@ -14,7 +14,7 @@ LOGIC := sar_logic bias_ctrl
 sar_logic_SOURCES := rtl/sar_logic.sv
 bias_ctrl_SOURCES := rtl/bias_ctrl.sv
 
-.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture crossings-decks dac-step hold-droop comparator-timing replica-balance replica-step level-up-ramp bias-ctrl-loop block-runs
+.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture crossings-decks dac-step hold-droop comparator-timing replica-balance replica-step level-up-ramp bias-ctrl-loop logic-power block-runs
 .SECONDARY:
 
 all: logic
@@ -88,6 +88,11 @@ level-up-ramp:
 
 bias-ctrl-loop: logic
 	$(PYTHON) -m pytest -q tests/test_bias_ctrl.py
+
+# both logic blocks on the logic rail over one frame at tt, on the stand-in, since the kit's model
+# stops at logic edges
+logic-power: logic partition-model
+	$(PYTHON) bench/logic_power.py --corner tt
 
 block-runs: dac-step hold-droop comparator-timing replica-balance replica-step level-up-ramp bias-ctrl-loop
 
