@@ -39,7 +39,7 @@ module bias_ctrl (
     // FRAME_START is high through clock 0 of sar_logic's frame. Taken at the falling edge that ends
     // clock 0, it places the divider phase in the precharge phase of clock 1 and the gear check
     // on that edge. The register holds the complement, so that reset opens a divider phase at the
-    // first precharge as the free-running counter did.
+    // first precharge.
     logic frame_end;
     logic divider_phase;
     logic divider_wait;

@@ -1,15 +1,50 @@
-# The synchronous logic over its power budget
+# Logic power
 
-The first synchronous rewrite kept the shape of the first cut: a binary frame counter, six sequence flip-flops for SAMPLE, DONE and the enables of four clock gates, two of them over a decision store of 19 flip-flops, and a bias_ctrl of 12 flip-flops with a five-bit agree counter, a divider flag and two dlygate4sd3 delay cells. From the kit's Liberty at tt it came to 84.5 nW for sar_logic and 69.4 nW for bias_ctrl, and bias_ctrl measured 69.5 nW on the rebuilt partition model. Each flip-flop clocked every cycle costs 2.3 to 4.1 nW at 80 kHz (clock pin, output toggles and its share of the clock net) and 0.5 nW of leakage, so the 22 of them alone took about 60 nW.
+sar_logic and bias_ctrl draw their power from VDDL. The power table of "Architecture of the 10-bit 5 kS/s sub-threshold SAR ADC" (section Budgets) gives the two blocks 100 nW together at tt (1.2 V, 27 C, 80 kHz clock), switching and leakage, measured on transistors.
 
-The second version moves every sequence signal of sar_logic into the frame counter, which now counts in Gray code so that SAMPLE (one NOR gate) and DONE (one NOR gate) cannot glitch, decodes the clock gates' enables from the counter instead of registering them, and splits the decision store into three gated groups. bias_ctrl returns to the coarse gear after two whole frames without a reversal, which needs two flip-flops beside its frame counter instead of six, takes its pump selects straight from flip-flops with both outputs, uses dlygate4sd1 delay cells and counts its frames in Gray code. The Liberty budget fell to 75.7 nW and 46.8 nW, still above the 100 nW of the architecture's power table for the two blocks.
+## Design
 
-Measured on the rebuilt partition model at tt (1.2 V, 27 C, 80 kHz clock with 100 ps edges through 100 Ohm, 2 fF on every output, `method=gear chgtol=1e-16 gmin=1e-15`, 20 ns maximum step), the second version draws:
+Both blocks are synchronous on flip-flops with a reset, and every gated clock comes from sg13g2_lgcp_1. Most of their power is spent at every clock edge, whatever the data.
 
-| Block | Liberty budget | Measured, one frame | Leakage, quiet low phase | Largest 1 us mean away from clock edges |
+| Block | Group | Flip-flops | Clock | Clock edges a frame |
 |---|---|---|---|---|
-| sar_logic | 75.7 nW | 77.7 nW (77.6 nW at a 10 ns step) | 26.0 nW | 71 nA, at a comparator input edge (24 nA away from those) |
-| bias_ctrl | 46.8 nW | 43.4 nW (43.7 nW at a 10 ns step) | 8.0 nW | 65 nA, at a HIGH input edge (26 nA away from those) |
-| both | 122.5 nW | 121.1 nW | 34.0 nW | |
+| sar_logic | frame counter (Gray code) | 4 | CLK rising | 16 |
+| sar_logic | DAC bits 8 to 6 | 6 | first gate, CLK falling | 4 |
+| sar_logic | DAC bits 5 to 3 | 6 | middle gate, CLK falling | 4 |
+| sar_logic | DAC bits 2 to 0, last decision | 7 | last gate, CLK falling | 5 |
+| sar_logic | output word | 10 | output gate, CLK rising | 1 |
+| bias_ctrl | decision, gear, reversal, quiet frame, divider phase | 5 | CLK falling | 16 |
 
-The two blocks miss the 100 nW of the power table by about a fifth. Leakage is 34 nW of it, most of it from 41 flip-flops at about 0.5 nW each, and the 12 flip-flops and five clock gates that see every clock take about 45 nW more. The remaining levers are outside these two netlists: a frame-start input from sar_logic would let bias_ctrl drop its own frame counter (about 11 nW), and the slower clock or shorter frame of the stretch plan scales the switching part.
+sar_logic has five clock gates (compare, output and the three decision groups), each of which sees every clock. bias_ctrl has none. Its phase generator (two NOR gates and two sg13g2_dlygate4sd1_1) and its pump outputs move at every clock.
+
+bias_ctrl takes its frame from sar_logic instead of counting its own:
+
+| Port | Block | Direction | Function |
+|---|---|---|---|
+| FRAME_START | sar_logic | output | high through clock 0 of each frame, one NOR gate on the Gray count (0000), so it cannot glitch |
+| FRAME_START | bias_ctrl | input | taken at the falling edge that ends clock 0, it opens DIV_EN and MID_TRACK in the precharge phase of clock 1 and is the frame end of the gear rule |
+
+This is the phase that bias_ctrl's own Gray counter gave in the converter, where reset is released while CLK is low. The register that holds the divider phase stores its complement, so reset opens a divider phase at the first precharge, as the counter did. bias_startup, which runs bias_ctrl without sar_logic, drives FRAME_START from a pulse source with the same timing. CMP_P and LOW each pass one sg13g2_buf_1 before any other gate, because the shifter's output stage is sized for one gate input.
+
+## Measurement
+
+The logic power bench (bench/logic_power.sp, `make logic-power`) runs both netlists alone over one frame of 16 clocks at tt, with CLK at 80 kHz with 100 ps edges through 100 Ohm, 2 fF on every output, decisions of code 717 with 5 ns edges through 1 kOhm as the shifter gives them at tt, and a bias decision that reverses as in a limit cycle. Each block has its own VDDL source. The kit's MOS model stops ngspice at logic edges, so the bench runs on the rebuilt partition model, a stand-in for the kit's model. It runs with `method=gear chgtol=1e-16 gmin=1e-15 reltol=1e-4` and a 20 ns maximum step. Leakage is the mean over the last microsecond of the low phase of clock 2.
+
+## Where the power goes
+
+On the present netlists clock 2, in the track phase, where only the counter and the gates move, takes 256 fC from sar_logic (148 fC at the rising edge, 108 fC at the falling edge), which is 25 nW at every clock. A conversion clock adds about 250 fC for the compare clock and the decision group, and clock 14 (output word, DONE, and the clear of all 18 DAC bits) takes 1.34 pC. bias_ctrl takes 220 to 255 fC at every clock, 21 to 24 nW, and about 60 fC more at each edge of LOW. Leakage is 24.5 nW in sar_logic. A run with each group of cells on its own supply put 14.8 nW of it in the 33 flip-flops, and gave about 2.2 nW of switching for each clock gate and 0.16 nW for each flip-flop clock edge in a frame.
+
+The first synchronous version spent 12 nW more in bias_ctrl, most of it in a four-bit Gray frame counter clocked on every falling edge besides the other flip-flops. Its sar_logic differed little.
+
+The input buffers were added because the shifter's output stage is sized for one gate input, and in the first version CMP_P went to eight cells and LOW to two. On the bench, where a 1 kOhm source drives the inputs, they move the charge of the decision nets from the source to VDDL. A rising CMP_P takes 83 fC from sar_logic with the buffer and 52 fC without it, and a rising LOW 63 fC against 56 fC. They are kept, because a slower edge costs more in every cell that it reaches. With 20 ns edges through 1 kOhm the first version took 150 fC at a rising CMP_P (a run of the deck's first form with the default reltol, 84.1 nW and 46.6 nW, 793 s of CPU).
+
+## Results
+
+Both rows come from the logic power bench at tt on the rebuilt partition model, which stands in for the kit's model, on the same deck.
+
+| Netlists | sar_logic, total (leakage) | bias_ctrl, total (leakage) | Both | CPU |
+|---|---|---|---|---|
+| first synchronous version | 80.2 nW (25.8 nW) | 43.9 nW (7.6 nW) | 124.0 nW | 1192 s |
+| present | 79.0 nW (24.5 nW) | 32.0 nW (5.0 nW) | 111.1 nW | 1095 s |
+
+The two blocks miss the 100 nW of the power table by 11 nW. What remains is spent at every clock by cells that the sequence needs: the four counter flip-flops, five clock gates, bias_ctrl's five flip-flops, its phase generator and the two clock trees, about 48 nW of switching together, and 29.5 nW of leakage. At those costs, finer or coarser decision groups add more than they save. The levers left are outside these netlists, such as the slower clock or shorter frame of the stretch plan.
