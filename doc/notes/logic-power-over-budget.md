@@ -32,7 +32,17 @@ The logic power bench (bench/logic_power.sp, `make logic-power`) runs both netli
 
 ## Where the power goes
 
-On the present netlists clock 2, in the track phase, where only the counter and the gates move, takes 256 fC from sar_logic (148 fC at the rising edge, 108 fC at the falling edge), which is 25 nW at every clock. A conversion clock adds about 250 fC for the compare clock and the decision group, and clock 14 (output word, DONE, and the clear of all 18 DAC bits) takes 1.34 pC. bias_ctrl takes 220 to 255 fC at every clock, 21 to 24 nW, and about 60 fC more at each edge of LOW. Leakage is 24.5 nW in sar_logic. A run with each group of cells on its own supply put 14.8 nW of it in the 33 flip-flops, and gave about 2.2 nW of switching for each clock gate and 0.16 nW for each flip-flop clock edge in a frame.
+On the present netlists clock 2, in the track phase, where only the counter and the gates move, takes 256 fC from sar_logic (148 fC at the rising edge, 108 fC at the falling edge), which is 25 nW at every clock. A conversion clock adds about 250 fC for the compare clock and the decision group, and clock 14 (output word, DONE, and the clear of all 18 DAC bits) takes 1.34 pC. bias_ctrl takes 220 to 255 fC at every clock, 21 to 24 nW, and about 60 fC more at each edge of LOW. A run of the same deck with each group of cells on its own supply (1182 s of CPU) gives the split below. It adds up to the bench's figures to 0.01 nW.
+
+| Cells | sar_logic, total (leakage) | bias_ctrl, total (leakage) |
+|---|---|---|
+| flip-flops | 40.0 nW (14.8 nW) | 13.4 nW (2.3 nW) |
+| clock gates | 13.0 nW (1.8 nW) | none |
+| clock buffer and inverter | 7.0 nW (0.3 nW) | 4.8 nW (0.3 nW) |
+| input buffer | 2.2 nW (0.1 nW) | 1.2 nW (0.1 nW) |
+| other gates | 16.9 nW (7.5 nW) | 12.6 nW (2.2 nW) |
+
+Each clock gate takes about 2.2 nW of switching, and each flip-flop clock edge in a frame about 0.17 nW.
 
 The first synchronous version spent 12 nW more in bias_ctrl, most of it in a four-bit Gray frame counter clocked on every falling edge besides the other flip-flops. Its sar_logic differed little.
 
