@@ -24,7 +24,7 @@ bias_ctrl takes its frame from sar_logic instead of counting its own:
 | FRAME_START | sar_logic | output | high through clock 0 of each frame, one NOR gate on the Gray count (0000), so it cannot glitch |
 | FRAME_START | bias_ctrl | input | taken at the falling edge that ends clock 0, it opens DIV_EN and MID_TRACK in the precharge phase of clock 1 and is the frame end of the gear rule |
 
-This is the phase that bias_ctrl's own Gray counter gave in the converter, where reset is released while CLK is low. The register that holds the divider phase stores its complement, so reset opens a divider phase at the first precharge, as the counter did. bias_startup, which runs bias_ctrl without sar_logic, drives FRAME_START from a pulse source with the same timing. CMP_P and LOW each pass one sg13g2_buf_1 before any other gate, because the shifter's output stage is sized for one gate input.
+This is the phase that bias_ctrl's own Gray counter gave in the converter, where reset is released while CLK is low. The logic power bench fails a frame whose DIV_EN or MID_TRACK does not rise once, in the high phase of clock 1, and the first version with its counter passed that check on the same deck. The register that holds the divider phase stores its complement, so reset opens a divider phase at the first precharge, as the counter did. bias_startup, which runs bias_ctrl without sar_logic, drives FRAME_START from a pulse source with the same timing. CMP_P and LOW each pass one sg13g2_buf_1 before any other gate, because the shifter's output stage is sized for one gate input.
 
 ## Measurement
 
