@@ -83,12 +83,25 @@ def check_sequence(waves, vddl):
     if code != CODE:
         raise LogicPowerError(f"the frame converted to {code}, {CODE} expected")
 
-    # the divider and VMID track in the precharge phase of clock 1
-    for name in ("v(div_en)", "v(mid_track)"):
-        pulses = rises(time, waves, name, level)
-        if len(pulses) != 1 or not FIRST_EDGE < pulses[0] < FIRST_EDGE + PERIOD / 2:
-            shown = ", ".join(f"{1e6 * edge:.3f}" for edge in pulses) or "none"
-            raise LogicPowerError(f"{name} rises at {shown} us, once in the high phase of clock 1 expected")
+    # VMID tracks in the precharge phase of clock 1, and the divider is on from the falling edge
+    # before that clock to the falling edge after it, so reset leaves it on and the next frame's
+    # phase starts at the end of the window
+    pulses = rises(time, waves, "v(mid_track)", level)
+    if len(pulses) != 1 or not FIRST_EDGE < pulses[0] < FIRST_EDGE + PERIOD / 2:
+        shown = ", ".join(f"{1e6 * edge:.3f}" for edge in pulses) or "none"
+        raise LogicPowerError(f"v(mid_track) rises at {shown} us, once in the high phase of clock 1 expected")
+    divider = vector(waves, "v(div_en)")
+    divider_falls = waveform.crossings(time, divider, level, rising=False)
+    divider_falls = divider_falls[(divider_falls >= START) & (divider_falls < STOP)]
+    divider_rises = rises(time, waves, "v(div_en)", level)
+    end_of_clock_1 = FIRST_EDGE + PERIOD / 2
+    next_phase = FIRST_EDGE + 15.5 * PERIOD
+    if (np.interp(pulses[0], time, divider) < level or len(divider_falls) != 1
+            or not end_of_clock_1 <= divider_falls[0] < end_of_clock_1 + EDGE_GUARD
+            or len(divider_rises) != 1 or not next_phase <= divider_rises[0] < next_phase + EDGE_GUARD):
+        shown = ", ".join(f"{1e6 * edge:.3f}" for edge in np.sort(np.concatenate([divider_rises, divider_falls]))) or "none"
+        raise LogicPowerError(f"v(div_en) moves at {shown} us, on through clock 1 and again from the falling edge before "
+                              f"the next frame's clock 1 expected")
 
 
 def figures(waves, vddl):

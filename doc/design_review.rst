@@ -95,8 +95,8 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - F3
      - Latches and flip-flops clocked on both edges draw 138 nW from VDDL.
      - blocks power_typical
-     - sar_logic and bias_ctrl rewritten on flip-flops with kit clock gates; Liberty budget flip-flop by flip-flop.
-     - Measured on the stand-in at tt: sar_logic 77.7 nW, bias_ctrl 43.4 nW, 121 nW against 100. Open.
+     - sar_logic and bias_ctrl rewritten on flip-flops with kit clock gates; Liberty budget flip-flop by flip-flop. bias_ctrl takes its frame start from sar_logic (FRAME_START) instead of its own counter, and each shifted decision goes through one buffer.
+     - logic_power, tt, gate netlists, stand-in: 124.0 nW before the frame-start change (80.2 nW sar_logic, 43.9 nW bias_ctrl), 111.1 nW after it (79.0 and 32.0 nW, 29.5 nW of it leakage), against 100. Open.
    * - F4
      - Races in the latch sequencer start a frame late and drop a compare.
      - blocks the dc rows

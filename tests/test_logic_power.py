@@ -23,7 +23,7 @@ def pulses(time, starts, width):
     return value
 
 
-def frame(code=logic_power.CODE, compares=10, divider_clock=1, sar_na=10.0, bias_na=5.0):
+def frame(code=logic_power.CODE, compares=10, divider_clock=1, sar_na=10.0, bias_na=5.0, divider_late=False):
     """A frame as the bench records it, with constant rail currents."""
     time = np.arange(0.0, 206e-6, 5e-9)
     rises = FIRST + PERIOD * np.arange(-1, 16)
@@ -34,8 +34,11 @@ def frame(code=logic_power.CODE, compares=10, divider_clock=1, sar_na=10.0, bias
     for bit in range(10):
         level = VDDL if code >> bit & 1 else 0.0
         waves[f"v(dout_{bit})"] = np.where(time > done, level, 0.0)
-    for name in ("v(div_en)", "v(mid_track)"):
-        waves[name] = pulses(time, [rises[divider_clock] + 1e-9], PERIOD / 2 - 2e-9)
+    waves["v(mid_track)"] = pulses(time, [rises[divider_clock] + 1e-9], PERIOD / 2 - 2e-9)
+    divider = pulses(time, [0.0], rises[divider_clock] + PERIOD / 2 + 2e-9)
+    waves["v(div_en)"] = np.maximum(divider, pulses(time, [rises[divider_clock] + 15.5 * PERIOD + 2e-9], PERIOD))
+    if divider_late:
+        waves["v(div_en)"] = pulses(time, [rises[divider_clock] - 1e-9], PERIOD / 2 + 3e-9)
     for name in logic_power.OUTPUTS:
         waves.setdefault(name, np.zeros(time.size))
     waves["i(vsar)"] = np.full(time.size, -sar_na * 1e-9)
@@ -70,7 +73,8 @@ def test_leakage_is_taken_in_the_quiet_low_phase():
 @pytest.mark.parametrize("change, message", [
     ({"compares": 9}, "comparator clocks"),
     ({"code": 716}, "converted"),
-    ({"divider_clock": 2}, "div_en"),
+    ({"divider_clock": 2}, "mid_track"),
+    ({"divider_late": True}, "div_en"),
 ])
 def test_a_broken_sequence_fails(change, message):
     with pytest.raises(logic_power.LogicPowerError, match=message):

@@ -12,7 +12,7 @@ The logic is synchronous flip-flop logic with kit clock gates, and the comparato
               ├──► comparator (VDD, bulk VB) ─► 2 shifters ─► sar_logic (VDDL) ─► DOUT[9:0], DONE
               │                                     ├─ SAMPLE, CK_CMP
  VINN ─[S]─ TOPN ─ CDAC(n) ◄─ 9 DAC drivers (VDD) ◄─┘
- CLK, RST_N ─► sar_logic, bias_ctrl (VDDL)
+ CLK, RST_N ─► sar_logic, bias_ctrl (VDDL),  sar_logic ─ FRAME_START ─► bias_ctrl
 
  bias_gen: rppd divider ─► VMID (held) ─┬─► sampled pair ─► bias comparator ─► shifter ─► bias_ctrl
            replica inverter ─► VREP ────┘
@@ -32,22 +32,18 @@ The logic is synchronous flip-flop logic with kit clock gates, and the comparato
 
 ## Results
 
-Figures come from the sign-off run of `make check` on the schematic netlists (spice/*.spice with estimated wire loads and the synthesized logic in build/logic), from the stand-in on the rebuilt partition model, or from the block runs in doc/block_runs.md and doc/crossings.md. Corners are tt (0.35 V, 1.2 V, 27 C), ss_cold (0.30 V, 1.08 V, 0 C, passives wcs) and ff_hot (0.45 V, 1.32 V, 70 C, passives bcs).
+Figures come from the sign-off runs of `make check`, from the stand-in on the rebuilt partition model, or from the block runs in doc/block_runs.md and doc/crossings.md. The converter's benches simulate the drawn core as `signoff extract` writes it (C only) with the schematics of the blocks that are not drawn; the drawn blocks carry no wire estimates. Corners are tt (0.35 V, 1.2 V, 27 C), ss_cold (0.30 V, 1.08 V, 0 C, passives wcs) and ff_hot (0.45 V, 1.32 V, 70 C, passives bcs).
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| dc_typical | 2 LSB | 0.46 LSB after offset and gain removal, 16 inputs, codes 6 to 1019, gain 1.055, met on the stand-in | dc_sweep, tt, schematic, stand-in (bench/standin.py --corner tt in .ci/run on a clean clone); the kit's model stops the frames at a logic edge (67.5 us at tt) |
-| dc_corners | 3 LSB | 0.46 LSB at tt; one ss_cold frame at the centre of code 512 read 512 | dc_sweep, stand-in at tt in CI; ss_cold and ff_hot sweeps not run yet (make standin) |
-| dc_monotonic | 0 steps | 0 at tt | as dc_corners |
-| dc_decided | 100% | 2.24% at tt; one ss_cold frame 84.2%; the comparator alone takes 98.96% at ss_cold | dc_sweep, tt, schematic, stand-in; a single ss_cold frame on the stand-in; comparator_timing, ss_cold, schematic |
-| power_typical | 150 nW | 180.6 nW (136.7 nW logic rail, 43.7 nW core rail, 0.19 nW clock drive), not met | dc_sweep, tt, schematic, stand-in |
-| replica_centre, bias_settle | 8% of VDD, 2 ms | not met: with the decision sent as HIGH and a 5 fF fine pump the six tt samples ran to 2.6 ms at 46.47 to 46.72%, and with LOW, 10 fF and one divider switch at 46.44 to 46.70% (doc/notes/bias-loop-not-settling-on-stand-in.md, doc/notes/vmid-refresh-kick.md); with the divider's top switch a nominal run enters the band at 0.25 ms and leaves it at a VMID refresh (22.9%); the kit's model stopped 13 of the 18 runs at a logic edge and the other 5 had not ended at the spec check's 3600 s limit; on the earlier netlist its ff_hot samples missed at 45.5 to 45.8% | bias_startup, tt, schematic, stand-in (6 samples with one divider switch, bench/standin.py --corner tt; a nominal 0.5 ms run with two); kit's model at the three corners |
-| comparator_noise | 170 uV | 157.3 uV (tt), 156.0 uV (ss_cold), 168.5 uV (ff_hot), met | comparator_noise, .noise estimate, schematic |
-| core_decision (core) | 6.25 us | 0.284 us (tt), 0.036 us (ff_hot), no decision in the phase at ss_cold | core_decision, extracted core |
+@DC@
+| replica_centre, bias_settle | 8% of VDD, 2 ms | not met: nominal runs to 2.6 ms end 31.8% of VDD from VDD/2 at tt and 27.4% at ff_hot, and at ss_cold the bias comparator stops deciding and VB runs to VSS, because the drawn core couples the controls into VB, VMID and the sampled pair (doc/notes/core-coupling-into-bias-loop.md); best on the schematic with estimates 22.9% (tt) | bias_startup, tt, ss_cold, ff_hot, extracted core, stand-in, nominal; the kit's model stops most runs at a logic edge |
+| comparator_noise | 170 uV | 160.75 uV (tt), 162.38 uV (ss_cold), 169.01 uV (ff_hot), met | comparator_noise, .noise estimate, schematic, kit's model |
+| core_decision (core) | 6.25 us | 5.996 us at ss_cold (0.5 LSB at VDD/4, the pmos path), 4.928 us for the MSB; 0.163 us at tt and 0.019 us at ff_hot, met | core_decision, extracted core, kit's model (signoff run signoff/core.toml: SIGNOFF PASS) |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | 0, 0, 0 ns, 0 ns, 0 | not built | |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS once the estimated wire loads are taken out of copies of the schematics; the committed schematics still carry them, so LVS is listed as open. The top-plate parasitic is 5.33% at tt (dac_step, schematic), above its 4% target, and the DC end inputs still clear the range rule without offset. Every unmet row is listed with its reason in signoff/pending, which CI prints.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (126 devices, 20 ports). The comparator alone decides every bit within 4.45 us (71% of its phase) at ss_cold on the schematic (comparator_timing). The top-plate parasitic is 5.435% at tt (dac_step, schematic), above its 4% target. The two logic blocks, sar_logic and bias_ctrl, draw 111.1 nW from the logic rail at tt against a budget of 100 nW (logic_power, gate netlists, stand-in). Every unmet row is listed with its reason in signoff/pending, which CI prints.
 
 ## Running it
 
@@ -58,6 +54,8 @@ make adc      # synthesizes the logic and runs the whole converter at tt on the 
 make check    # synthesizes the logic, draws the core, runs the tests, prints signoff/pending, runs the sign-off
               # of signoff/adc.toml and signoff/core.toml, with the stand-in's dc_sweep at tt beside them
 make standin  # the stand-in at every corner and mismatch sample of the locked rows, about 15 CPU-hours
+make logic-power    # sar_logic and bias_ctrl on the logic rail over one frame at tt, on the stand-in
+make standin-fault  # the stand-in's bias_startup at tt on a copy carrying tests/faults/bias_comparator_swapped.patch
 ```
 
 `.ci/run` installs the Debian and Python packages that these commands use (make, patch, numpy, scipy, pytest, matplotlib) and then runs `make check`, which fails when the stand-in fails. CI runs the stand-in's dc_sweep at tt only; `make standin` runs bias_startup and the other corners on it. The stand-in needs openvaf-r to build the rebuilt partition model, and the layout script needs the klayout Python module ($PYTHON_EXE).
