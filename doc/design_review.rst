@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, and F12 to F16 from the stand-in runs of the whole converter.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, and F12 to F17 from the stand-in runs of the whole converter.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Latches and flip-flops clocked on both edges draw 138 nW from VDDL.
      - blocks power_typical
      - sar_logic and bias_ctrl rewritten on flip-flops with kit clock gates; Liberty budget flip-flop by flip-flop. bias_ctrl takes its frame start from sar_logic (FRAME_START) instead of its own counter, and each shifted decision goes through one buffer.
-     - logic_power, tt, gate netlists, stand-in: 124.0 nW before the frame-start change (80.2 nW sar_logic, 43.9 nW bias_ctrl), 111.1 nW after it (79.0 and 32.0 nW, 29.5 nW of it leakage), against 100. Open.
+     - logic_power, tt, gate netlists, stand-in: 124.0 nW before the frame-start change (80.2 nW sar_logic, 43.9 nW bias_ctrl), 111.1 nW after it (79.0 and 32.0 nW), and 109.7 nW with DIV_EN taken from the divider register (78.1 and 31.6 nW, 29.4 nW of it leakage), against 100. Open.
    * - F4
      - Races in the latch sequencer start a frame late and drop a compare.
      - blocks the dc rows
@@ -162,3 +162,8 @@ The plan was read against the specification by reviewers who had no part in it. 
      - blocks replica_centre, bias_settle
      - Not yet: the quiet nets' columns and tracks between VSS shields and away from the controls, the sampled pair drawn symmetric, and more current in the bias comparator at ss_cold.
      - bias_startup, nominal, extracted core, stand-in, 2.6 ms: 31.8% of VDD at tt, 27.4% at ff_hot, and at ss_cold the bias comparator undecided and VB run to VSS. Open.
+   * - F17
+     - On the extracted core a DAC select flip-flop followed its D input 95 ns after its clock edge, as CMP_P fell with the comparator's reset, and the stand-in sweep stopped (doc/notes/dac-select-after-edge.md).
+     - blocks every dc row on the stand-in
+     - reltol=1e-4 in the sign-off options, as on the logic power bench, where it removed the same state change.
+     - dc_sweep, tt, extracted core, stand-in, .ci/run on a clean clone: the run of codes 288 and 352 failed at 486.35 us. Not rerun with reltol=1e-4. Open.

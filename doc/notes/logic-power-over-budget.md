@@ -55,6 +55,7 @@ Both rows come from the logic power bench at tt on the rebuilt partition model, 
 | Netlists | sar_logic, total (leakage) | bias_ctrl, total (leakage) | Both | CPU |
 |---|---|---|---|---|
 | first synchronous version | 80.2 nW (25.8 nW) | 43.9 nW (7.6 nW) | 124.0 nW | 1192 s |
-| present | 79.0 nW (24.5 nW) | 32.0 nW (5.0 nW) | 111.1 nW | 1095 s |
+| frame start from sar_logic, DIV_EN from an and gate | 79.0 nW (24.5 nW) | 32.0 nW (5.0 nW) | 111.1 nW | 1095 s |
+| present, DIV_EN from the divider register | 78.1 nW (24.5 nW) | 31.6 nW (4.9 nW) | 109.7 nW | 1325 s |
 
-The two blocks miss the 100 nW of the power table by 11 nW. What remains is spent at every clock by cells that the sequence needs: the four counter flip-flops, five clock gates, bias_ctrl's five flip-flops, its phase generator and the two clock trees, about 48 nW of switching together, and 29.5 nW of leakage. At those costs, finer or coarser decision groups add more than they save. The levers left are outside these netlists, such as the slower clock or shorter frame of the stretch plan.
+The two blocks miss the 100 nW of the power table by 10 nW. What remains is spent at every clock by cells that the sequence needs: the four counter flip-flops, five clock gates, bias_ctrl's five flip-flops, its phase generator and the two clock trees, about 48 nW of switching together, and 29.4 nW of leakage. At those costs, finer or coarser decision groups add more than they save. The levers left are outside these netlists, such as the slower clock or shorter frame of the stretch plan.
