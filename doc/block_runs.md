@@ -135,6 +135,33 @@ error_lsb 0.4627 after offset and gain removal, gain 1.055 (the top-plate parasi
 
 The figures above are of the schematic with wire estimates. With the benches on the extracted core, .ci/run on a clean clone gave no figure: the run of codes 288 and 352 failed when DAC_N_5 rose 100.6 ns after its clock edge (doc/notes/dac-select-after-edge.md), and the sweep stopped its other runs after 26,618 s of CPU in all. The same bench code on the kit's model stopped with "timestep too small" at 67.5 us at tt and 10.97 us at ss_cold on the extracted core; at ff_hot its first run had not ended when the spec check reached its 3600 s limit. A single ff_hot frame on the kit's model (schematic with estimates, a lead-in and the centre of code 512, VB started at a guessed 0.31 V) ran to its end in 1,878 s of CPU, read 514 and drew 1.056 uA from the logic rail over 1 us away from the clock edges, above the 1 uA rule.
 
+## CPU time of the benches
+
+CPU times are user and system seconds of one thread. Each row names the run that gave it. The kit's model cannot carry the benches with logic cells (it stops at a logic edge), so their rows are judged on the stand-in (rebuilt partition model).
+
+| Bench | Model | Netlist | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| dc_sweep, 8 runs of a lead-in and two measured frames | stand-in | extracted core | 37,599 s, stopped when a run failed its replica check | not run | not run | .ci/run on a clean clone of 33311be |
+| dc_sweep, same | stand-in | schematic with wire estimates | 27,101 s, every frame | not run | not run | .ci/run on a clean clone, before the core was drawn into the benches |
+| dc_sweep, one frame | stand-in | extracted core | about 1,570 s | | | the same run, divided by its frames |
+| dc_sweep, one frame at the centre of code 512 with its lead-in | kit | schematic with wire estimates | stops at a logic edge | stops at a logic edge | 1,878 s, ran to its end | single runs |
+| dc_sweep in signoff/adc.toml | kit | extracted core | stops at 67.5 us | stops at 10.97 us | cut at the bench's time limit of 60 minutes | .ci/run on a clean clone of 33311be |
+| dc_sweep in signoff/adc.toml | kit | extracted core | cut at 10 minutes | cut at 10 minutes | cut at 10 minutes | .ci/run on a clean clone of 62c530b, beside the stand-in |
+| bias_startup, nominal, to 2.6 ms | stand-in | extracted core | 2,294 s | 2,169 s | 2,135 s | bench/standin.py --bench bias_startup |
+| bias_startup in signoff/adc.toml, 6 samples | kit | extracted core | 4 of 6 stop at a logic edge, 2 cut at the time limit of 30 minutes | 6 of 6 stop at a logic edge | 6 of 6 cut at the time limit | .ci/run on a clean clone of 33311be |
+| bias_startup in signoff/adc.toml, 6 samples | kit | extracted core | 3 of 6 stop at 106.25 us, 3 cut at 10 minutes | 6 of 6 stop, at 68.75 us or 106.25 us | 6 of 6 cut at 10 minutes | .ci/run on a clean clone of 62c530b |
+| comparator_noise in signoff/adc.toml | kit | schematic | 46.1 s | 46.6 s | 42.9 s | signoff run signoff/adc.toml |
+| core_decision and DRC, LVS and extraction in signoff/core.toml | kit | extracted core | 565 s in all, 193 s of wall time | | | signoff run signoff/core.toml |
+| comparator_timing | kit | schematic | 46.7 s | 44.6 s | 53.1 s | make comparator-timing |
+| dac_step | kit | schematic | 28.9 s | 24.9 s | 29.0 s | make dac-step |
+| hold_droop | kit | schematic | | | 8 s | make hold-droop |
+| level_up_ramp | kit | schematic | 8 s | 9 s | 8 s | make level-up-ramp |
+| replica_balance | kit | schematic | under 1 s | under 1 s | under 1 s | make replica-balance |
+| vmid_refresh | kit | schematic | about 60 s | about 60 s | about 60 s | make vmid-refresh |
+| logic_power, one frame | stand-in | gate netlists | 1,084 s | | | make logic-power |
+
+On the kit's model no run of dc_sweep or bias_startup ends inside CI, so signoff/adc.toml cuts both benches at 10 minutes a run. With the earlier limits (60 and 30 minutes) `signoff run signoff/adc.toml` took about 57 minutes of the 1 h 47 min 44 s of `.ci/run` on a clean clone of 33311be, beside the stand-in's dc_sweep, which finished last. With the 10-minute cut, the spec check of signoff/adc.toml took 1,353 s and the faults check 98 s (.ci/run on a clean clone of 62c530b, beside the stand-in), and signoff/core.toml's spec check 337 s. In that run each of the stand-in's eight frame runs had taken about 1,230 s of CPU in its first 1,957 s of wall time, while the sign-off shared the cores.
+
 ## Not run yet
 
 The VB load-current run at ff_hot and the bias-comparator timing run at ss_cold have no bench yet. The crossings are in doc/crossings.md.
