@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, and F12 to F17 from the stand-in runs of the whole converter.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, F12 to F17 from the stand-in runs of the whole converter, and D1 to D7 from the review of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,38 @@ The plan was read against the specification by reviewers who had no part in it. 
      - blocks every dc row on the stand-in
      - reltol=1e-4 in the sign-off options, as on the logic power bench, where it removed the same state change.
      - dc_sweep, tt, extracted core, stand-in, .ci/run on a clean clone: the run of codes 288 and 352 failed at 486.35 us. Not rerun with reltol=1e-4. Open.
+   * - D1
+     - The MSB is decided on the nmos pair at VDD/2 and every later bit on the pmos pair at VDD/4 and below, and on six mismatch samples the two thresholds differ by 1 to 9.5 LSB, a dead band or missing codes at mid-scale that no dc input reaches.
+     - blocks model_sndr on mismatch, and mid-scale codes
+     - Split-capacitor switching that holds the array's common mode, so that one input pair decides every bit.
+     - Later: the threshold staircase on 6 samples, the mid-scale frames before and after the change, and core_decision at 0.03 and 0.01 LSB.
+   * - D2
+     - The bias comparator and its sampled pair are drawn without symmetry. SMID couples 6.1 fF to CKB and SREP none, SREP 6.1 fF to O2 and SMID none, so the pair works with tens of millivolts of offset, and a VMID step of more than about 0.5 mV spends the band through the replica's gain of about 45.
+     - blocks replica_centre, bias_settle, and every dc frame on the extracted core
+     - Not yet: the bias comparator, its latch and its sampled pair mirrored about one axis, VSS shields between the quiet nets and every switching net, sampling capacitors sized against what wiring remains, and a VMID hold and refresh within 0.5 mV.
+     - bias_startup, nominal, extracted core, stand-in, 2.6 ms: 31.8% of VDD at tt, 27.4% at ff_hot, no decision at ss_cold (F16). Open.
+   * - D3
+     - dc_typical was met on the stand-in before the core was drawn into the benches (0.4627 LSB), and on the extracted core its pending row went back to not yet met, so CI passed with no figure for the main row.
+     - a met row can regress unseen
+     - The stand-in treats a row it has once met as binding, so a failed run of its bench fails CI. Not done yet, because on the extracted core the sweep fails its replica check until D2 is repaired.
+     - .ci/run on a clean clone of 33311be: the replica drifted from about 1% to 8.03% of VDD within two frames and the sweep stopped. Open.
+   * - D4
+     - The frame's quiet-current rule (1 uA on the logic rail) is below the logic's own leakage at ff_hot, where a frame on the kit's model failed it at 1.056 uA.
+     - blocks the dc rows at ff_hot
+     - Not yet: the rule compares the quiet current with the logic rail's static current, measured in the same run with the logic in reset and the rails up.
+     - dc_sweep at ff_hot on the stand-in, once, with the leakage printed. Not run. Open.
+   * - D5
+     - Power is 180.6 nW at tt against 150 nW, of which the logic takes 109.7 nW against its 100 nW budget and the eight-unit replica 32 nW against 1 nW.
+     - blocks power_typical
+     - A power table by block and the design brought under 150 nW with each block's budget beside its figure.
+     - Later.
+   * - D6
+     - The crossings found the level shifter dead at ss, 0 C, 0.30 V with VDDL at 1.32 V, and comparator_noise at 187 to 208 uV at ss, sf and fs at 70 C and 0.30 V, both inside the specified range.
+     - blocks the noise row at its worst corner and the shifter over the range
+     - A shifter that switches over both rails' whole range and a comparator that meets 170 uV at 70 C and 0.30 V, each case a row of its own configuration.
+     - Later.
+   * - D7
+     - .ci/run took 1 h 47 min 44 s on a clean clone, 12 minutes inside CI's limit, most of it in kit-model runs that cannot give a figure and in the stand-in's frames at about 1,570 s of CPU each.
+     - CI near its limit
+     - The kit-model runs of dc_sweep and bias_startup are cut at 10 minutes, and every bench's CPU time is kept in doc/block_runs.md. The frame's cost and the unmeasured lead-in are not cut yet.
+     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before. The stand-in's sweep, eight runs of three frames each, sets the length of the whole run, and that run was not followed to its end. Open.
