@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, F12 to F17 from the stand-in runs of the whole converter, and D1 to D7 from the review of the drawn core.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run) and reported only faults they could show. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it, with the result of that run where it exists. Rows R1 to R11 come from the first review, S1 to S3 from a second reading of the plan, F1 to F11 from the review of the first cut on transistors, F12 to F17 from the stand-in runs of the whole converter, F18 for the contention met while the comparator was redesigned, and D1 to D7 from the review of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,11 @@ The plan was read against the specification by reviewers who had no part in it. 
      - blocks every dc row on the stand-in
      - reltol=1e-4 in the sign-off options, as on the logic power bench, where it removed the same state change.
      - dc_sweep, tt, extracted core, stand-in, .ci/run on a clean clone: the run of codes 288 and 352 failed at 486.35 us. Not rerun with reltol=1e-4. Open.
+   * - F18
+     - With the first cut's latch resting at VSS, the second path to fire turned on the lifts of the losing side too, which overpowered its 1 um latch nmos: at tt both outputs ended at 0.32 V and the decision was undone 5 us later, and at ff_hot no decision was made (doc/notes/comparator-lift-fight.md).
+     - blocks every decision, and 16 pC a decision of contention current at tt
+     - A 6 um latch nmos (l = 1 um) that beats both lifts of its side at every corner, and each output cutting the pull-down of the other side's detectors, so that the losing lifts turn off without a device in the lift path.
+     - comparator_timing, schematic, kit's model: slowest 0.03 LSB decision 4.447 us at ss_cold, 0.103 us at tt, 0.013 us at ff_hot, and in none of the 32 phases at any corner did the losing output cross VDDL/2 (doc/block_runs.md, Comparator timing). Closed.
    * - D1
      - The MSB is decided on the nmos pair at VDD/2 and every later bit on the pmos pair at VDD/4 and below, and on six mismatch samples the two thresholds differ by 1 to 9.5 LSB, a dead band or missing codes at mid-scale that no dc input reaches.
      - blocks model_sndr on mismatch, and mid-scale codes
@@ -201,4 +206,4 @@ The plan was read against the specification by reviewers who had no part in it. 
      - .ci/run took 1 h 47 min 44 s on a clean clone, 12 minutes inside CI's limit, most of it in kit-model runs that cannot give a figure and in the stand-in's frames at about 1,570 s of CPU each.
      - CI near its limit
      - The kit-model runs of dc_sweep and bias_startup are cut at 10 minutes, and every bench's CPU time is kept in doc/block_runs.md. The frame's cost and the unmeasured lead-in are not cut yet.
-     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before. The stand-in's sweep, eight runs of three frames each, sets the length of the whole run, and that run was not followed to its end. Open.
+     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before, and the whole run passed in 5,989 s (1 h 40 min), set by the stand-in's sweep of eight runs of three frames each. Open.
