@@ -150,6 +150,14 @@ def run_agreement(config, corner, folder, model_dir):
     return values
 
 
+def excused(reason, corner):
+    """A miss is excused only while the row has not been met on the stand-in at that corner."""
+    binding = re.search(r"binding on the stand-in at ([a-z_]+(?:(?:, | and )[a-z_]+)*)", reason)
+    if binding and corner in re.split(r", | and ", binding.group(1)):
+        return False
+    return "not yet met on the stand-in" in reason
+
+
 def judge(row, value):
     if "max" in row and not value <= row["max"]:
         return False
@@ -245,7 +253,7 @@ def main():
         for row in runs[(bench, name, seed)]:
             figure = row["figure"].split(".")[1]
             key = f"adc:spec:{row['name']}"
-            excused = "not yet met on the stand-in" in pending.get(key, "")
+            excuse = excused(pending.get(key, ""), name)
             value = values.get(figure)
             bound = " and ".join(f"{side} {row[side]}" for side in ("min", "max") if side in row)
             if value is None:
@@ -256,7 +264,7 @@ def main():
             if verdict != "met":
                 if row.get("stretch"):
                     note = " (stretch row, gates nothing)"
-                elif excused:
+                elif excuse:
                     note = " (listed in signoff/pending as not yet met on the stand-in)"
                 else:
                     failures.append(f"{row['name']} at {where}")

@@ -38,3 +38,21 @@ def test_primitive_kit_device_is_refused(tmp_path):
     cell.write_text(".subckt cell A B\ncbad A B cap_cmim w=1u l=1u\n.ends cell\n")
     with pytest.raises(SystemExit):
         standin.netlist({"cell": [{"name": "cell", "schematic": str(cell)}]}, ["cell"])
+
+
+def test_a_row_met_at_a_corner_binds_there_only():
+    reason = "tool: stops; stand-in: binding on the stand-in at tt, not yet met on the stand-in at ss_cold and ff_hot"
+    assert not standin.excused(reason, "tt")
+    assert standin.excused(reason, "ss_cold")
+    assert standin.excused(reason, "ff_hot")
+
+
+def test_binding_corner_list_reads_commas_and_and():
+    reason = "binding on the stand-in at tt, ss_cold and ff_hot; not yet met on the stand-in elsewhere"
+    assert not any(standin.excused(reason, corner) for corner in ("tt", "ss_cold", "ff_hot"))
+
+
+def test_a_row_never_met_is_excused_and_an_unlisted_row_is_not():
+    assert standin.excused("tool: stops; not yet met on the stand-in: 31.8%", "tt")
+    assert not standin.excused("tool: the kit's model stops", "tt")
+    assert not standin.excused("", "tt")
