@@ -194,15 +194,26 @@ MIRRORED = [("INP", "INN"), ("OUTP", "OUTN"), ("FP", "FN"), ("EP", "EN"), ("GP",
             ("KP", "KN"), ("KPB", "KNB"), ("KPS", "KNS"), ("LP", "LN"), ("OUTPB", "OUTNB")]
 
 
+# the bias comparator's twins, from its switching nets outwards to its sampled pair and the ports that feed it
+BIAS_MIRRORED = [("D1", "D2"), ("S1", "S2"), ("O1", "O2"), ("QA", "QC"), ("LOW", "QH"), ("SREP", "SMID"),
+                 ("VREP", "VMID")]
+QUIET = {"VB", "VMID", "VREP", "bias.SREP", "bias.SMID"}
+
+
 def comparator_net(name):
     return name if name in PORTS else "comparator." + name
 
 
+def bias_net(name):
+    return name if name in PORTS else "bias." + name
+
+
 twin_net = {}
-for plus, minus in MIRRORED:
-    twin_net[comparator_net(plus)] = comparator_net(minus)
-    twin_net[comparator_net(minus)] = comparator_net(plus)
-plus_side = {comparator_net(plus) for plus, _ in MIRRORED}
+for block_net, twins in ((comparator_net, MIRRORED), (bias_net, BIAS_MIRRORED)):
+    for plus, minus in twins:
+        twin_net[block_net(plus)] = block_net(minus)
+        twin_net[block_net(minus)] = block_net(plus)
+plus_side = {comparator_net(plus) for plus, _ in MIRRORED} | {bias_net(plus) for plus, _ in BIAS_MIRRORED}
 
 
 def footprint(device):
@@ -389,6 +400,7 @@ comparator_nets = sorted({net for device in comparator for net in device["nets"]
                           if net.startswith("comparator.") or net in ("INP", "INN", "OUTP", "OUTN", "CK", "CKB")})
 axis_nets = [net for net in comparator_nets if net not in twin_net]
 pair_nets = [net for net in comparator_nets if net in plus_side]
+comparator_pair_nets = list(pair_nets)
 # neighbouring columns alternate between the fourth and fifth metal
 columns, column_metal = {}, {}
 for index, net in enumerate(axis_nets):
@@ -411,34 +423,147 @@ comparator_rows = [
 ]
 
 # bias generator, right of the comparator
+# the bias comparator, its decision latch and its sampled pair are mirrored about an axis of their own,
+# with the replica beside them and the divider, the VMID hold, the pumps and VB's capacitor in the top band
 
-bias_groups = {}
-for device in bias:
-    group = kind(device)
-    if group == "cap_cmim" and value(device["params"]["w"]) > 10 or group == "rppd":
-        group = "large passives"
-    bias_groups.setdefault(group, []).append(device)
+block_names = ("xck.", "xckp.", "xnt", "xnin", "xpr", "xlift", "xstop", "xncross", "xnclr", "xpq", "xnq", "xnsrep",
+               "xnsmid", "xcsrep", "xcsmid")
+block = [device for device in bias if device["name"][len("bias."):].startswith(block_names)]
+rest = [device for device in bias if device not in block]
+
+block_pairs, block_central, taken = {}, {}, set()
+for device in block:
+    if device["name"] in taken:
+        continue
+    if mirror_nets(device) == device["nets"]:
+        block_central.setdefault(kind(device), []).append(device)
+        continue
+    partner = next(other for other in block if other is not device and other["name"] not in taken
+                   and same(device, other))
+    taken |= {device["name"], partner["name"]}
+    first = next(net for net in device["nets"] if net in twin_net)
+    pair = (device, partner) if first in plus_side else (partner, device)
+    block_pairs.setdefault(kind(device), []).append(pair)
+
+
+def take_bias(pairs, names):
+    chosen = []
+    for name in names:
+        pair = next(pair for pair in pairs if "bias." + name in (pair[0]["name"], pair[1]["name"]))
+        pairs.remove(pair)
+        chosen.append(pair)
+    return chosen
+
+
+block_first_n = take_bias(block_pairs["nmos"], ("xnin1", "xncross1", "xnclr1"))
+block_second_n = take_bias(block_pairs["nmos"], ("xnq1", "xnq2"))
+block_switches = take_bias(block_pairs["nmos"], ("xnsrep",))
+block_p = take_bias(block_pairs["pmos VSS"], ("xpr1", "xlift1", "xstop1", "xpq1", "xpq2"))
+block_capacitors = take_bias(block_pairs["cap_cmim"], ("xcsrep",))
+
+# columns on the bias axis, relative to it: the block's own nets in the middle, then a VSS shield, the
+# switching twins, a shield, the sampled pair, a shield, VREP and VMID, and a last shield
+block_nets = {net for device in block for net in device["nets"]} - {"VDD", "VSS", "VB"}
+bias_axis_nets = sorted(net for net in block_nets if net not in twin_net)
+bias_switching = [bias_net(plus) for plus, _ in BIAS_MIRRORED if bias_net(plus) not in QUIET]
+bias_quiet = [bias_net(plus) for plus, _ in BIAS_MIRRORED if bias_net(plus) in QUIET]
+bias_offsets, bias_shield_offsets = {}, []
+for index, net in enumerate(bias_axis_nets):
+    bias_offsets[net] = (index - (len(bias_axis_nets) - 1) / 2) * COLUMN_PITCH
+offset = (len(bias_axis_nets) / 2 + 0.5) * COLUMN_PITCH
+bias_shield_offsets.append(offset)
+for group in (bias_switching, *[[net] for net in bias_quiet]):
+    for net in group:
+        offset += COLUMN_PITCH
+        bias_offsets[net] = offset
+    offset += COLUMN_PITCH
+    bias_shield_offsets.append(offset)
+bias_gap = offset + 2.0 * COLUMN_PITCH
+
+bias_central_n = block_central.get("nmos", [])
+bias_central_p = block_central.get("pmos VSS", [])
+
+
+def block_rows(middle):
+    return [
+        (None, mirrored_row(block_first_n, bias_central_n, middle, bias_gap, None)),
+        (None, mirrored_row(block_second_n, [], middle, bias_gap, None)),
+        ("VB", []),
+        ("VSS", mirrored_row(block_p, bias_central_p, middle, bias_gap, "VSS")),
+        (None, mirrored_row(block_capacitors + block_switches, [], middle, bias_gap, None)),
+    ]
+
+
+def row_span(rows, well_of):
+    items = [(item, x, well) for well, row in rows for item, x, _ in row]
+    return min(x for _, x, _ in items), max(x + item_width(item, well) for item, x, well in items)
+
+
 comparator_right = max(x + item_width(item, well) for well, row in comparator_rows for item, x, _ in row)
 right_x = comparator_right + RING_CLEARANCE + TAP + 1.3 + SEGMENT_GAP
+low, _ = row_span(block_rows(0.0), None)
+bias_axis = right_x + 2.6 - low
+block_band_rows = block_rows(bias_axis)
+_, block_right = row_span(block_band_rows, None)
+for net, offset in bias_offsets.items():
+    if net in twin_net and net not in plus_side:
+        continue
+    columns[net] = bias_axis + (-offset if net in twin_net else offset)
+    if net in twin_net:
+        columns[twin_net[net]] = bias_axis + offset
+metal_index = 0
+for net in sorted(bias_offsets, key=lambda net: bias_offsets[net]):
+    if net in twin_net and net not in plus_side:
+        continue
+    metal = "m5" if int(abs(bias_offsets[net]) / COLUMN_PITCH + 0.5) % 2 else "m4"
+    column_metal[net] = metal
+    if net in twin_net:
+        column_metal[twin_net[net]] = metal
+bias_shields = [bias_axis + sign * offset for offset in bias_shield_offsets for sign in (-1, 1)]
 
-# each switch that charges a small capacitor sits beside it, so that the pump and sampled nodes need no column
-# the coarse pair joins the large passives in the top band to keep the rows short
-switched, coarse = [], []
-for capacitor in bias_groups["cap_cmim"]:
-    switches = [device for device in bias_groups["nmos"] if capacitor["nets"][0] in (device["nets"][0], device["nets"][2])]
-    for device in switches:
-        bias_groups["nmos"].remove(device)
-    (coarse if value(capacitor["params"]["w"]) > 5 else switched).extend(switches + [capacitor])
-bias_n = halves(bias_groups["nmos"])
-bias_rows = [
-    (None, plain_row(bias_n[0], right_x, None)),
-    (None, plain_row(bias_n[1], right_x, None)),
-    ("VB", plain_row(bias_groups["pmos VB"], right_x + 2.6, "VB")),
-    ("VSS", plain_row(bias_groups["pmos VSS"], right_x + 2.6, "VSS")),
-    (None, plain_row(switched, right_x, None)),
-]
+# replica beside the block, the rest in the top band
+replica_n = [device for device in rest if kind(device) == "nmos" and device["name"].startswith("bias.xrep")]
+replica_p = [device for device in rest if kind(device) == "pmos VB"]
+top_band = [device for device in rest if device not in replica_n + replica_p]
+plain_x = block_right + RING_CLEARANCE + TAP + 1.3 + SEGMENT_GAP
+replica_halves = halves(replica_n)
+bias_rows = []
+for index, (well, row) in enumerate(block_band_rows):
+    if index < 2:
+        row = row + plain_row(replica_halves[index], plain_x, None)
+    elif index == 2:
+        row = plain_row(replica_p, plain_x + 2.6, "VB")
+    bias_rows.append((well, row))
+
+
+def top_order(device):
+    # divider and VMID hold on the left, VB's capacitor, then the pumps towards their control columns
+    name = device["name"]
+    for rank, prefix in enumerate(("bias.xrtop", "bias.xrbot", "bias.xndiv", "bias.xnmid", "bias.xcmid",
+                                   "bias.xcvb", "bias.xnpf", "bias.xnsf", "bias.xcf", "bias.xnpc", "bias.xnsc",
+                                   "bias.xcc")):
+        if name.startswith(prefix):
+            return rank, name
+    return 99, name
+
+
+def keep_clear(row, x_low, x_high, well):
+    """Moves the items of a plain row that would reach into x_low..x_high to its right, keeping their spacing."""
+    shift = 0.0
+    placed = []
+    for item, x, mirror in row:
+        x += shift
+        if x < x_high and x + item_width(item, well) > x_low:
+            shift += x_high - x
+            x = x_high
+        placed.append((item, x, mirror))
+    return placed
+
+
 comparator_left = min(x for well, row in comparator_rows for item, x, _ in row) - 3.0
-large_row = (None, plain_row(bias_groups["large passives"] + coarse, comparator_left, None))
+# PUMP_PRE comes up the bias axis to the pumps, so the top band leaves the columns of the bias block clear
+large_row = (None, keep_clear(plain_row(sorted(top_band, key=top_order), comparator_left, None),
+                              bias_axis - bias_gap, bias_axis + bias_gap, None))
 
 
 # bands, each between its two channels
@@ -461,14 +586,23 @@ for _, pins, _ in band_cells:
         for net in {pin[0] for pin in pins if pin[3] == side}:
             channel_count[net] = channel_count.get(net, 0) + 1
 outer_nets = [net for net in outer_nets if channel_count[net] > 1 or net in PORTS]
-for index, net in enumerate(sorted(outer_nets, key=lambda net: (net not in PORTS, net))):
+# the controls next to the core, then VSS as a shield between them and VB
+SUPPLIES = ("VSS", "VB", "VDD")
+outer_nets = sorted(outer_nets, key=lambda net: (net in SUPPLIES, SUPPLIES.index(net) if net in SUPPLIES else 0,
+                                                 net not in PORTS, net))
+for index, net in enumerate(outer_nets):
     columns[net] = right_edge + 4.0 + index * COLUMN_PITCH
     column_metal[net] = "m5" if index % 2 else "m4"
 
 
+def apart(spans, first, second):
+    return spans[first][1] + 1.0 < spans[second][0] or spans[second][1] + 1.0 < spans[first][0]
+
+
 def pack(pins):
     """Gives each net of a channel a track, sharing a track between nets whose spans are apart (left-edge packing).
-    The comparator's twin nets get tracks of their own, a free track away from every other net."""
+    The twin nets of both mirrored blocks get tracks of their own, a free track away from every other net, and each
+    quiet net's track lies between two VSS shield tracks."""
     spans = {}
     for net, x, _, _, _ in pins:
         low, high = spans.get(net, (x, x))
@@ -476,11 +610,13 @@ def pack(pins):
     for net in spans:
         if net in columns:
             spans[net] = (min(spans[net][0], columns[net]), max(spans[net][1], columns[net]))
-    shared = sorted((net for net in spans if net not in twin_net), key=lambda net: spans[net][0])
-    twins = [name for net in pair_nets for name in (net, twin_net[net]) if name in spans]
-    crossing = [net for net in pair_nets if net in spans and twin_net[net] in spans
-                and not spans[net][1] + 1.0 < spans[twin_net[net]][0]]
-    apart = [net for net in twins if net not in crossing and twin_net[net] not in crossing]
+    pair_list = [net for net in comparator_pair_nets + [bias_net(plus) for plus, _ in BIAS_MIRRORED]
+                 if net not in QUIET]
+    shared = sorted((net for net in spans if net not in twin_net and net not in QUIET), key=lambda net: spans[net][0])
+    twins = [name for net in pair_list for name in (net, twin_net[net]) if name in spans]
+    crossing = [net for net in pair_list if net in spans and twin_net[net] in spans
+                and not apart(spans, net, twin_net[net])]
+    apart_twins = [net for net in twins if net not in crossing and twin_net[net] not in crossing]
 
     lane_of = {}
 
@@ -499,27 +635,54 @@ def pack(pins):
         return first + len(lanes)
 
     count = left_edge(shared, 0)
-    if apart:
-        count = left_edge(apart, count + 1)
+    if apart_twins:
+        count = left_edge(apart_twins, count + 1)
     for net in crossing:
         lane_of[net], lane_of[twin_net[net]] = count + 1, count + 2
         count += 3
-    return lane_of, count, spans
+
+    # quiet nets, a twin pair sharing its track where the two spans are apart
+    quiet = sorted((net for net in spans if net in QUIET), key=lambda net: spans[net][0])
+    groups, placed = [], set()
+    for net in quiet:
+        if net in placed:
+            continue
+        twin = twin_net.get(net)
+        group = [net, twin] if twin in spans and twin not in placed and apart(spans, net, twin) else [net]
+        placed |= set(group)
+        groups.append(group)
+    shield_lanes = []
+    for group in groups:
+        shield_lanes.append(count)
+        for net in group:
+            lane_of[net] = count + 1
+        count += 2
+    if groups:
+        shield_lanes.append(count)
+        count += 1
+        low = min(spans[net][0] for net in quiet) - 1.0
+        high = max(max(spans[net][1] for net in quiet) + 1.0, columns["VSS"])
+        shield_span = (low, high)
+    else:
+        shield_span = None
+    return lane_of, count, spans, (shield_lanes, shield_span)
 
 
-channels = []
+channels, shield_tracks = [], []
 y = 0.0
 for cell, pins, height in band_cells:
     below = [pin for pin in pins if pin[3] < 0]
     above = [pin for pin in pins if pin[3] > 0]
-    lane_of, count, spans = pack(below)
+    lane_of, count, spans, (shield_lanes, shield_span) = pack(below)
     tracks = {net: y + 0.6 + lane * TRACK_PITCH for net, lane in lane_of.items()}
+    shield_tracks.extend((y + 0.6 + lane * TRACK_PITCH, shield_span) for lane in shield_lanes)
     origin = y + 0.6 + count * TRACK_PITCH + 3.2
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, origin)))
     channels.append((tracks, below, origin, spans))
     y = origin + height + 1.0
-    lane_of, count, spans = pack(above)
+    lane_of, count, spans, (shield_lanes, shield_span) = pack(above)
     tracks = {net: y + lane * TRACK_PITCH for net, lane in lane_of.items()}
+    shield_tracks.extend((y + lane * TRACK_PITCH, shield_span) for lane in shield_lanes)
     channels.append((tracks, above, origin, spans))
     y += count * TRACK_PITCH + 1.0
 
@@ -542,8 +705,18 @@ for tracks, pins, origin, spans in channels:
                 square("via4", columns[net], y_track, VIA)
         rect("m3", low - 0.3, y_track - WIRE / 2, high + 0.3, y_track + WIRE / 2)
 
+# shield tracks, each joined to the VSS column
+for y_track, (low, high) in shield_tracks:
+    rect("m3", low - 0.3, y_track - WIRE / 2, high + 0.3, y_track + WIRE / 2)
+    square("via3", columns["VSS"], y_track, VIA)
+    if column_metal["VSS"] == "m5":
+        rect("m4", columns["VSS"] - WIRE / 2, y_track - 0.25, columns["VSS"] + WIRE / 2, y_track + 0.25)
+        square("via4", columns["VSS"], y_track, VIA)
+
 for net, x in columns.items():
     ys = [channel[0][net] for channel in channels if net in channel[0]]
+    if net == "VSS":
+        ys += [y_track for y_track, _ in shield_tracks]
     if not ys:
         continue
     low, high = min(ys) - 0.3, max(max(ys) + 0.3, min(ys) + 3.0)
@@ -563,6 +736,19 @@ for x in shields:
     high = max(channel[0][net] for channel in channels[:2 * len(comparator_rows)] for net in channel[0]) + 0.3
     for metal in ("m4", "m5"):
         rect(metal, x - WIRE / 2, min(crossings + [low]) - 0.3, x + WIRE / 2, max(crossings + [high]) + 0.3)
+
+# shield columns of the bias block, over the height of its own columns
+block_ys = [channel[0][net] for channel in channels for net in channel[0] if net in bias_offsets]
+for x in bias_shields:
+    crossings = [channel[0]["VSS"] for channel in channels
+                 if "VSS" in channel[0] and channel[3]["VSS"][0] < x < channel[3]["VSS"][1]]
+    crossings += [y_track for y_track, (low, high) in shield_tracks if low < x < high]
+    crossings = [y_track for y_track in crossings if min(block_ys) - 1.0 < y_track < max(block_ys) + 1.0]
+    for y_track in crossings:
+        square("via3", x, y_track, VIA)
+        square("via4", x, y_track, VIA)
+    for metal in ("m4", "m5"):
+        rect(metal, x - WIRE / 2, min(crossings + block_ys) - 0.6, x + WIRE / 2, max(crossings + block_ys) + 0.6)
 
 missing = [net for net in PORTS if net not in columns]
 if missing:

@@ -32,22 +32,32 @@ xcsrep SREP VSS cap_cmim w=3.65u l=3.65u $ 20 fF, five times the comparator gate
 xcsmid SMID VSS cap_cmim w=3.65u l=3.65u $ equal to the vrep side
 
 * bias comparator clock
-* this inverter and every pmos of the comparator and its latch have their n-well at VSS,
+* these inverters and every pmos of the comparator and its latch have their n-well at VSS,
 * so they decide before VB has settled
 xck PUMP_PRE CKB VDD VSS VSS core_inv
+xckp CKB CKP VDD VSS VSS core_inv
 
-* bias comparator
-xpt T CKB VDD VSS sg13_lv_pmos w=2u l=0.5u $ tail, twice the pair current for a decision within 2 us at ss_cold
-xpin1 P1 SMID T VSS sg13_lv_pmos w=2u l=1u $ 2 um2 gate for about 3 mV offset sigma
-xpin2 P2 SREP T VSS sg13_lv_pmos w=2u l=1u $ matched to xpin1
-xplat1 O1 O2 P1 VSS sg13_lv_pmos w=1u l=0.5u $ latch, half the pair so the pair sets the decision
-xplat2 O2 O1 P2 VSS sg13_lv_pmos w=1u l=0.5u $ matched to xplat1
-xnlat1 O1 O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ latch, unit nmos
-xnlat2 O2 O1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ matched to xnlat1
-xnr1 O1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset, a whole low phase to discharge
-xnr2 O2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset
-xnr3 P1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset of the internal node, no memory between compares
-xnr4 P2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ reset
+* bias comparator, first stage
+* an nmos pair discharges its precharged drains, since at ss_cold an nmos at vgs = vdd/2 carries
+* about ten times the current of the pmos pair it replaces
+xnt T CKP VSS VSS sg13_lv_nmos w=2u l=0.5u $ tail, well above the pair current at vdd/2
+xnin1 D1 SREP T VSS sg13_lv_nmos w=2u l=1u $ 2 um2 gate for about 3 mV offset sigma
+xnin2 D2 SMID T VSS sg13_lv_nmos w=2u l=1u $ matched to xnin1
+xpr1 D1 CKP VDD VSS sg13_lv_pmos w=0.5u l=0.2u $ precharge, restores the drain within the low phase
+xpr2 D2 CKP VDD VSS sg13_lv_pmos w=0.5u l=0.2u $ matched to xpr1
+
+* bias comparator, latch
+* the drain that falls first lifts its latch node from VSS, and the cross-coupled nmos, whose gates
+* rise towards vdd where they are strong, pull the other node down. Each lift is in series with a
+* pmos on the other node, so the losing side carries no current once the latch has split.
+xlift1 S1 D1 VDD VSS sg13_lv_pmos w=2u l=0.2u $ lift, l = 0.2u for the most current per fF on the drain
+xlift2 S2 D2 VDD VSS sg13_lv_pmos w=2u l=0.2u $ matched to xlift1
+xstop1 O1 O2 S1 VSS sg13_lv_pmos w=2u l=0.2u $ as the lift, so the stack loses little current
+xstop2 O2 O1 S2 VSS sg13_lv_pmos w=2u l=0.2u $ matched to xstop1
+xncross1 O1 O2 VSS VSS sg13_lv_nmos w=1u l=0.5u $ regenerates with its gate rising towards vdd
+xncross2 O2 O1 VSS VSS sg13_lv_nmos w=1u l=0.5u $ matched to xncross1
+xnclr1 O1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ clears the latch node within the low phase
+xnclr2 O2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ matched to xnclr1
 
 * decision latch
 * O2 sets LOW (VREP below VMID) and O1 clears it; both are low in reset, so LOW holds through the
