@@ -195,8 +195,8 @@ MIRRORED = [("INP", "INN"), ("OUTP", "OUTN"), ("FP", "FN"), ("EP", "EN"), ("GP",
 
 
 # the bias comparator's twins, from its switching nets outwards to its sampled pair and the ports that feed it
-BIAS_MIRRORED = [("D1", "D2"), ("S1", "S2"), ("O1", "O2"), ("QA", "QC"), ("LOW", "QH"), ("SREP", "SMID"),
-                 ("VREP", "VMID")]
+BIAS_MIRRORED = [("D1", "D2"), ("S1", "S2"), ("O1", "O2"), ("QA", "QC"), ("QL", "QH"), ("LOWB", "LOW"),
+                 ("SREP", "SMID"), ("VREP", "VMID")]
 QUIET = {"VB", "VMID", "VREP", "bias.SREP", "bias.SMID"}
 
 
@@ -426,8 +426,8 @@ comparator_rows = [
 # the bias comparator, its decision latch and its sampled pair are mirrored about an axis of their own,
 # with the replica beside them and the divider, the VMID hold, the pumps and VB's capacitor in the top band
 
-block_names = ("xck.", "xckp.", "xnt", "xnin", "xpr", "xlift", "xstop", "xncross", "xnclr", "xpq", "xnq", "xnsrep",
-               "xnsmid", "xcsrep", "xcsmid")
+block_names = ("xck.", "xckp.", "xnt", "xnin", "xpr", "xlift", "xstop", "xncross", "xnclr", "xpq", "xnq", "xnlow",
+               "xplow", "xnsrep", "xnsmid", "xcsrep", "xcsmid")
 block = [device for device in bias if device["name"][len("bias."):].startswith(block_names)]
 rest = [device for device in bias if device not in block]
 
@@ -456,9 +456,9 @@ def take_bias(pairs, names):
 
 
 block_first_n = take_bias(block_pairs["nmos"], ("xnin1", "xncross1", "xnclr1"))
-block_second_n = take_bias(block_pairs["nmos"], ("xnq1", "xnq2"))
+block_second_n = take_bias(block_pairs["nmos"], ("xnq1", "xnq2", "xnlowb"))
 block_switches = take_bias(block_pairs["nmos"], ("xnsrep",))
-block_p = take_bias(block_pairs["pmos VSS"], ("xpr1", "xlift1", "xstop1", "xpq1", "xpq2"))
+block_p = take_bias(block_pairs["pmos VSS"], ("xpr1", "xlift1", "xstop1", "xpq1", "xpq2", "xplowb"))
 block_capacitors = take_bias(block_pairs["cap_cmim"], ("xcsrep",))
 
 # columns on the bias axis, relative to it: the block's own nets in the middle, then a VSS shield, the
@@ -484,13 +484,15 @@ bias_central_n = block_central.get("nmos", [])
 bias_central_p = block_central.get("pmos VSS", [])
 
 
+# the nmos and the pmos of the comparator and its latch in neighbouring rows, so that the drains and latch nodes
+# stay short
 def block_rows(middle):
     return [
-        (None, mirrored_row(block_first_n, bias_central_n, middle, bias_gap, None)),
-        (None, mirrored_row(block_second_n, [], middle, bias_gap, None)),
-        ("VB", []),
-        ("VSS", mirrored_row(block_p, bias_central_p, middle, bias_gap, "VSS")),
         (None, mirrored_row(block_capacitors + block_switches, [], middle, bias_gap, None)),
+        ("VB", []),
+        (None, mirrored_row(block_first_n + block_second_n, bias_central_n, middle, bias_gap, None)),
+        ("VSS", mirrored_row(block_p, bias_central_p, middle, bias_gap, "VSS")),
+        (None, []),
     ]
 
 
@@ -529,9 +531,9 @@ plain_x = block_right + RING_CLEARANCE + TAP + 1.3 + SEGMENT_GAP
 replica_halves = halves(replica_n)
 bias_rows = []
 for index, (well, row) in enumerate(block_band_rows):
-    if index < 2:
-        row = row + plain_row(replica_halves[index], plain_x, None)
-    elif index == 2:
+    if index in (0, 2):
+        row = row + plain_row(replica_halves[index // 2], plain_x, None)
+    elif index == 1:
         row = plain_row(replica_p, plain_x + 2.6, "VB")
     bias_rows.append((well, row))
 

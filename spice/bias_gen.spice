@@ -28,7 +28,7 @@ xrep8 VMID VREP VDD VSS VB core_inv
 * sampled pair
 xnsrep VREP PAIR_TRACK SREP VSS sg13_lv_nmos w=0.3u l=0.13u $ same as the vmid side so that injection is common mode
 xnsmid VMID PAIR_TRACK SMID VSS sg13_lv_nmos w=0.3u l=0.13u $ same as the vrep side
-xcsrep SREP VSS cap_cmim w=3.65u l=3.65u $ 20 fF, five times the comparator gate so that the kick stays small
+xcsrep SREP VSS cap_cmim w=3.65u l=3.65u $ 20 fF, with about 25 fF of drawn wiring to the VSS shields and under 0.5 fF to any switching net
 xcsmid SMID VSS cap_cmim w=3.65u l=3.65u $ equal to the vrep side
 
 * bias comparator clock
@@ -41,8 +41,8 @@ xckp CKB CKP VDD VSS VSS core_inv
 * an nmos pair discharges its precharged drains, since at ss_cold an nmos at vgs = vdd/2 carries
 * about ten times the current of the pmos pair it replaces
 xnt T CKP VSS VSS sg13_lv_nmos w=2u l=0.5u $ tail, well above the pair current at vdd/2
-xnin1 D1 SREP T VSS sg13_lv_nmos w=2u l=1u $ 2 um2 gate for about 3 mV offset sigma
-xnin2 D2 SMID T VSS sg13_lv_nmos w=2u l=1u $ matched to xnin1
+xnin1 D1 SREP T VSS sg13_lv_nmos w=6u l=1u ng=2 $ l = 1u carries the most current per fF at ss_cold, 4u took 1.4 us to pull its drain and about 20 fF of drawn wiring down
+xnin2 D2 SMID T VSS sg13_lv_nmos w=6u l=1u ng=2 $ matched to xnin1
 xpr1 D1 CKP VDD VSS sg13_lv_pmos w=0.5u l=0.2u $ precharge, restores the drain within the low phase
 xpr2 D2 CKP VDD VSS sg13_lv_pmos w=0.5u l=0.2u $ matched to xpr1
 
@@ -50,27 +50,35 @@ xpr2 D2 CKP VDD VSS sg13_lv_pmos w=0.5u l=0.2u $ matched to xpr1
 * the drain that falls first lifts its latch node from VSS, and the cross-coupled nmos, whose gates
 * rise towards vdd where they are strong, pull the other node down. Each lift is in series with a
 * pmos on the other node, so the losing side carries no current once the latch has split.
-xlift1 S1 D1 VDD VSS sg13_lv_pmos w=2u l=0.2u $ lift, l = 0.2u for the most current per fF on the drain
-xlift2 S2 D2 VDD VSS sg13_lv_pmos w=2u l=0.2u $ matched to xlift1
-xstop1 O1 O2 S1 VSS sg13_lv_pmos w=2u l=0.2u $ as the lift, so the stack loses little current
-xstop2 O2 O1 S2 VSS sg13_lv_pmos w=2u l=0.2u $ matched to xstop1
+xlift1 S1 D1 VDD VSS sg13_lv_pmos w=4u l=0.2u ng=2 $ lift, l = 0.2u for the most current per fF on the drain, 2u took 2.6 us to split the latch at ss_cold
+xlift2 S2 D2 VDD VSS sg13_lv_pmos w=4u l=0.2u ng=2 $ matched to xlift1
+xstop1 O1 O2 S1 VSS sg13_lv_pmos w=4u l=0.2u ng=2 $ as the lift, so the stack loses little current
+xstop2 O2 O1 S2 VSS sg13_lv_pmos w=4u l=0.2u ng=2 $ matched to xstop1
 xncross1 O1 O2 VSS VSS sg13_lv_nmos w=1u l=0.5u $ regenerates with its gate rising towards vdd
 xncross2 O2 O1 VSS VSS sg13_lv_nmos w=1u l=0.5u $ matched to xncross1
 xnclr1 O1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ clears the latch node within the low phase
 xnclr2 O2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ matched to xnclr1
 
 * decision latch
-* O2 sets LOW (VREP below VMID) and O1 clears it; both are low in reset, so LOW holds through the
+* O2 sets LOW (VREP below VMID) and O1 clears it. Both are low in reset, so LOW holds through the
 * falling edge. LOW, not its complement, goes up to bias_ctrl: the shifter holds its output at 0
 * while VDD ramps, and 0 reads as a step up, the way VB must go from VSS, so the ramp makes no reversal.
-xpq1 QA O1 VDD VSS sg13_lv_pmos w=2u l=0.5u $ series pair, twice the unit for the stack
-xpq2 LOW QH QA VSS sg13_lv_pmos w=2u l=0.5u $ series pair
-xnq1 LOW O1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
-xnq2 LOW QH VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
-xpqb1 QC O2 VDD VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the LOW side
-xpqb2 QH LOW QC VSS sg13_lv_pmos w=2u l=0.5u $ mirror of the LOW side
-xnqb1 QH O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the LOW side
-xnqb2 QH LOW VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the LOW side
+xpq1 QA O1 VDD VSS sg13_lv_pmos w=4u l=0.2u ng=2 $ series pair, l = 0.2u keeps the load on O1 small, 2u took 1 us to lift QH at ss_cold
+xpq2 QL QH QA VSS sg13_lv_pmos w=4u l=0.2u ng=2 $ series pair
+xnq1 QL O1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
+xnq2 QL QH VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ unit nmos
+xpqb1 QC O2 VDD VSS sg13_lv_pmos w=4u l=0.2u ng=2 $ mirror of the QL side
+xpqb2 QH QL QC VSS sg13_lv_pmos w=4u l=0.2u ng=2 $ mirror of the QL side
+xnqb1 QH O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the QL side
+xnqb2 QH QL VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ mirror of the QL side
+
+* decision output
+* LOW comes from its own inverter, so the latch nodes carry no shifter load; the inverter on QL
+* drives nothing and only keeps the latch and the drawn block symmetric
+xnlow LOW QH VSS VSS sg13_lv_nmos w=1u l=0.5u $ twice the unit, the shifter input and LOW's wiring
+xplow LOW QH VDD VSS sg13_lv_pmos w=2u l=0.5u $ twice the nmos, a 4u gate held the rise of QH back by 1 us at ss_cold
+xnlowb LOWB QL VSS VSS sg13_lv_nmos w=1u l=0.5u $ as xnlow
+xplowb LOWB QL VDD VSS sg13_lv_pmos w=2u l=0.5u $ as xplow
 
 * fine pump pair
 xnpfu FU PUMP_PRE VDD VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VDD, small for little injection
