@@ -99,8 +99,11 @@ logic-power: logic partition-model
 
 block-runs: dac-step hold-droop comparator-timing replica-balance vmid-refresh replica-step level-up-ramp bias-ctrl-loop
 
-# drawn core, and its picture for the documents
+# drawn core, its extraction and the coupling of its quiet nodes and mirrored pairs, and its picture for
+# the documents
 layout: build/layout/core.gds
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/coupling.py build/extracted/core.spice
 
 build/layout/core.gds: layout/core.py spice/comparator.spice spice/bias_gen.spice spice/core_inv.spice spice/core.spice
 	$(LAYOUT_PYTHON) layout/core.py

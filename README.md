@@ -54,6 +54,7 @@ make adc      # synthesizes the logic and runs the whole converter at tt on the 
 make check    # synthesizes the logic, draws the core, runs the tests, prints signoff/pending, runs the sign-off
               # of signoff/adc.toml and signoff/core.toml, with the stand-in's dc_sweep at tt beside them
 make standin  # the stand-in at every corner and mismatch sample of the locked rows, about 15 CPU-hours
+make layout   # draws the core, extracts it and prints the coupling of its quiet nodes and mirrored pairs
 make logic-power    # sar_logic and bias_ctrl on the logic rail over one frame at tt, on the stand-in
 make standin-fault  # the stand-in's bias_startup at tt on a copy carrying tests/faults/bias_comparator_swapped.patch
 ```
