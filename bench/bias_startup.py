@@ -19,6 +19,11 @@ BAND = 0.08
 WINDOW = 0.6e-3
 DECISION_WINDOW = 6.25e-6
 
+# VMID is read this long before MID_TRACK rises and after it falls, so that both readings take in the
+# switch's own edges
+REFRESH_LEAD = 0.1e-6
+REFRESH_LAG = 0.5e-6
+
 # the step of the dc frame, at which halving it moved no figure of the logic (doc/block_runs.md)
 MAX_STEP = "20n"
 
@@ -32,6 +37,35 @@ def deck():
     ]
     body = re.sub(r"(?m)^\.param max_step=\S+", f".param max_step={MAX_STEP}", body)
     return "\n".join(lines) + "\n" + body
+
+
+def vmid_refreshes(waves, vddl):
+    """VMID before and after each whole MID_TRACK phase, in mV."""
+    time = vector(waves, "time")
+    vmid = vector(waves, "v(vmid)")
+    track = vector(waves, "v(mid_track)")
+    if not np.all(np.isfinite(np.column_stack([vmid, track]))):
+        raise ValueError("VMID or MID_TRACK holds non-finite values")
+    falls = crossings(time, track, vddl / 2, rising=False)
+    refreshes = []
+    for rise in crossings(time, track, vddl / 2, rising=True):
+        later = falls[falls > rise]
+        if rise - REFRESH_LEAD < time[0] or later.size == 0 or later[0] + REFRESH_LAG > time[-1]:
+            continue
+        before = 1e3 * float(np.interp(rise - REFRESH_LEAD, time, vmid))
+        after = 1e3 * float(np.interp(later[0] + REFRESH_LAG, time, vmid))
+        refreshes.append({"start": float(rise), "end": float(later[0]), "before_mv": before, "after_mv": after,
+                          "step_mv": after - before})
+    if not refreshes:
+        raise ValueError("no whole refresh (MID_TRACK phase) in the waveforms")
+    return refreshes
+
+
+def largest_step(refreshes, since):
+    steps = [abs(refresh["step_mv"]) for refresh in refreshes if refresh["start"] >= since]
+    if not steps:
+        raise ValueError(f"no refresh after {since * 1e3:.3f} ms")
+    return max(steps)
 
 
 def figures(waves, vddl):
@@ -91,6 +125,7 @@ def figures(waves, vddl):
         decisions.append(float(min(found) - start))
     if not kicks:
         raise ValueError("no compare phase resolved in the waveforms")
+    vmid_step_mv = largest_step(vmid_refreshes(waves, vddl), float(time[window][0]))
 
     return {
         "replica_error_pct": 100 * float(error[window].max()),
@@ -101,6 +136,7 @@ def figures(waves, vddl):
         "vrep_kick_pct": 100 * max(kicks) / (2 * level),
         "bias_decision_us": 1e6 * max(decisions),
         "low_ramp_pct": low_ramp_pct,
+        "vmid_step_mv": vmid_step_mv,
         "run_end_ms": 1e3 * float(time[-1]),
     }
 
@@ -119,10 +155,15 @@ def main():
             raise ValueError(stopped.group(0))
         if result.returncode:
             raise ValueError(f"ngspice exit {result.returncode}")
-        results = figures(read_raw(folder / "bias_startup.raw"), vddl)
+        waves = read_raw(folder / "bias_startup.raw")
+        results = figures(waves, vddl)
+        refreshes = vmid_refreshes(waves, vddl)
     except (OSError, RawFileError, ValueError, KeyError) as error:
         print(f"bias_startup: {error}", file=sys.stderr)
         return 1
+    for refresh in refreshes:
+        print(f"vmid refresh at {refresh['start'] * 1e3:.4f} ms: {refresh['before_mv']:.3f} mV before, "
+              f"{refresh['after_mv']:.3f} mV after, step {refresh['step_mv']:+.3f} mV")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -49,7 +49,7 @@ cgear gear 0 2f
 .csparam max_step={max_step}
 .csparam point_limit={point_limit}
 .control
-save v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(low_logic) v(xcore.xbias_ckb) v(xcore.xbias_o1) v(xcore.xbias_o2)
+save v(vdd) v(vrep) v(vb) v(vmid) v(mid_track) v(clk) v(low_logic) v(xcore.xbias_ckb) v(xcore.xbias_o1) v(xcore.xbias_o2)
 
 * the run ends once the replica has held its band for the window after its last exit, and fails
 * once it has taken more time points than point_limit, which only a run grinding through an edge at
@@ -80,6 +80,6 @@ if length(time) ge $&point_limit
   echo "point limit: $&point_limit time points before the end of the run"
   quit 1
 end
-write bias_startup.raw v(vdd) v(vrep) v(vb) v(vmid) v(clk) v(low_logic) v(xcore.xbias_ckb) v(xcore.xbias_o1) v(xcore.xbias_o2)
+write bias_startup.raw v(vdd) v(vrep) v(vb) v(vmid) v(mid_track) v(clk) v(low_logic) v(xcore.xbias_ckb) v(xcore.xbias_o1) v(xcore.xbias_o2)
 .endc
 .end
