@@ -1,7 +1,9 @@
 vmid refresh: bias generator with ideal switch controls and a continuous loop on VB
 
 * the divider is on for the whole frame-start clock, MID_TRACK for its high phase, as bias_ctrl drives them
-.param period=12.5u frame={16*period} measured={4*frame}
+* the twelfth frame's refresh is measured, because the hold starts from 0 V (the .ic on VMID does not
+* reach the capacitor's own node) and with 8 pF takes several refreshes to reach its level
+.param period=12.5u frame={16*period} measured={12*frame}
 vdd vdd 0 {vdd}
 vprecharge precharge 0 pulse(0 1.2 0.1u 1n 1n 6.1u {period})
 vshare share 0 pulse(0 1.2 6.35u 1n 1n 6.1u {period})

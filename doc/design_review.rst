@@ -55,7 +55,7 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - R9
      - Held nodes leak about 8 pA a minimum switch at ff_hot, so the top plate droops 0.45 LSB and a 200 fF VMID 1.7% of VDD per frame.
      - costs margin on dc_corners and replica_centre
-     - Long-channel sampling switch, droop budgeted at 0.25 LSB. VMID held on 1 pF.
+     - Long-channel sampling switch, droop budgeted at 0.25 LSB. VMID held on 8 pF (doc/notes/vmid-hold-drift.md).
      - hold_droop at ff_hot: 0.179 LSB with the top plate at 10 mV. A single long switch leaks more than a short one in this kit, so the switch is a stack of 32 short devices. The VMID hold run has no bench yet.
    * - R10
      - A bias bench that carries the whole logic takes 10 to 15 minutes a run, and with 18 mismatch runs and the planted fault's reruns CI would need about 100 minutes.

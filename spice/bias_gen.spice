@@ -11,7 +11,10 @@ xndiv DIVB DIV_EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ about 1 kohm on at VDDL, 0
 
 * vmid hold
 xnmid TAP MID_TRACK VMID VSS sg13_lv_nmos w=0.3u l=0.25u $ half the gate area of 0.3u/0.5u, so half the channel charge on VMID at turn-off; narrower fingers get wider contacts
-xcmid VMID VSS cap_cmim w=25.8u l=25.8u $ 1 pF holds VMID within 0.5% of VDD over a frame
+* About 17 pA flows into VMID at ff_hot, from the replica's input less the off switch's leakage to
+* TAP, so a 1 pF hold rose 1.7 mV in a frame and each refresh stepped it back by as much.
+xcmid1 VMID VSS cap_cmim w=51.6u l=51.6u $ 4 pF, with xcmid2 the frame's drift and so the refresh step stays under 0.5 mV at ff_hot
+xcmid2 VMID VSS cap_cmim w=51.6u l=51.6u $ second half of the 8 pF hold, two squares keep the passive row short
 
 * replica
 * eight unit inverters in parallel, so that VREP follows a step of VB in 35 us at ss_cold, where one

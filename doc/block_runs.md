@@ -97,13 +97,18 @@ bench/step_study.py runs the whole converter on the rebuilt partition model, a l
 
 ## VMID refresh
 
-`make vmid-refresh` runs bench/vmid_refresh.sp on the bias_gen schematic with the kit's model: ideal switch controls as bias_ctrl drives them, the pumps idle and a transconductance on VB in place of the loop. It measures the fifth frame's refresh. Each run takes about a minute.
+`make vmid-refresh` runs bench/vmid_refresh.sp on the bias_gen schematic with the kit's model: ideal switch controls as bias_ctrl drives them, the pumps idle and a transconductance on VB in place of the loop. refresh_step_mv is VMID's change from just before the refresh to its end, which must stay within 0.5 mV because the replica turns it into about 45 times as much at VREP. The bench measures the twelfth frame's refresh, by which the frame-to-frame drift has settled to within 0.01 mV. Each run takes 33 to 39 s of CPU.
 
-| Corner | refresh_kick_mv | turnoff_step_mv | tap_floating_share |
-|---|---|---|---|
-| tt | 0.461 | -0.034 | 0.474 |
-| ss_cold | 0.408 | 0.106 | 0.482 |
-| ff_hot | 0.955 | -0.013 | 0.195 |
+| Corner | Hold | refresh_step_mv | refresh_kick_mv | turnoff_step_mv | tap_floating_share | CPU |
+|---|---|---|---|---|---|---|
+| tt | 1 pF | -0.354 | 0.383 | -0.031 | 0.474 | 36.8 s |
+| tt | 8 pF | -0.080 | 0.060 | -0.007 | 0.474 | 39.5 s |
+| ss_cold | 1 pF | -0.174 | 0.407 | 0.101 | 0.482 | 33.6 s |
+| ss_cold | 8 pF | -0.023 | 0.055 | 0.013 | 0.482 | 34.8 s |
+| ff_hot | 1 pF | -1.720 | 0.919 | -0.013 | 0.195 | 39.3 s |
+| ff_hot | 8 pF | -0.399 | 0.066 | -0.010 | 0.195 | 38.7 s |
+
+The 1 pF rows are the hold before xcmid1 and xcmid2 replaced it, run on a copy of spice/bias_gen.spice with the same bench. When the bench measured the fifth frame, it read a refresh_step_mv of -0.904 mV at tt, -0.038 mV at ss_cold and -1.752 mV at ff_hot on the 1 pF hold (about 13 s of CPU each), because the .ic on VMID does not reach the capacitor's own node behind the kit's series resistor. VMID then started from 0 V and was still settling. The hold and its drift are described in doc/notes/vmid-hold-drift.md.
 
 With the divider on for one phase and xnmid at 0.3u/0.5u the same bench gave a kick of 14.91 mV at ff_hot, where TAP floats to 0.2 VDD between refreshes (doc/notes/vmid-refresh-kick.md).
 
@@ -157,7 +162,7 @@ CPU times are user and system seconds of one thread. Each row names the run that
 | hold_droop | kit | schematic | | | 8 s | make hold-droop |
 | level_up_ramp | kit | schematic | 8 s | 9 s | 8 s | make level-up-ramp |
 | replica_balance | kit | schematic | under 1 s | under 1 s | under 1 s | make replica-balance |
-| vmid_refresh | kit | schematic | about 60 s | about 60 s | about 60 s | make vmid-refresh |
+| vmid_refresh, twelfth frame, 8 pF hold | kit | schematic | 39.5 s | 34.8 s | 38.7 s | make vmid-refresh |
 | logic_power, one frame | stand-in | gate netlists | 1,084 s | | | make logic-power |
 
 On the kit's model no run of dc_sweep or bias_startup ends inside CI, so signoff/adc.toml cuts both benches at 10 minutes a run. With the earlier limits (60 and 30 minutes) `signoff run signoff/adc.toml` took about 57 minutes of the 1 h 47 min 44 s of `.ci/run` on a clean clone of 33311be, beside the stand-in's dc_sweep, which finished last. With the 10-minute cut, the spec check of signoff/adc.toml took 1,353 s and the faults check 98 s (.ci/run on a clean clone of 62c530b, beside the stand-in), and signoff/core.toml's spec check 337 s. In that run each of the stand-in's eight frame runs had taken about 1,230 s of CPU in its first 1,957 s of wall time, while the sign-off shared the cores.
