@@ -12,7 +12,7 @@ On 1 pF part of the drift was hidden by VREP's fall through the replica's gate-d
 
 The hold is 8 pF, two 51.6 um squares of cap_cmim (xcmid1 and xcmid2). The refresh step is then -0.399 mV at ff_hot, -0.080 mV at tt and -0.023 mV at ss_cold. The divider's 500 kOhm source charges 8 pF with a 4 us time constant, so a refresh closes about 78% of the difference within its 6.1 us phase. A settled hold is not affected, but VMID needs about four refreshes (0.8 ms) to reach its level after the supply ramp. The core grows from 226.4 um to 269.0 um in width.
 
-The drawn core still couples MID_TRACK into VMID by 5.5 fF. On 8 pF its falling edge takes about 0.8 mV off VMID after the switch has opened, so the layout must keep the controls away from VMID for the extracted core to meet the 0.5 mV as well.
+The drawn core couples MID_TRACK into VMID by 9.0 fF with the larger hold (5.5 fF before), and the divider's bottom node by 25.8 fF (`make layout`). A 1.2 V edge on 9.0 fF moves 8 pF by about 1.3 mV, so the layout must keep the controls and the divider away from VMID before the extracted core can meet the 0.5 mV as well.
 
 ## Runs
 
