@@ -14,6 +14,8 @@ The hold is 8 pF, two 51.6 um squares of cap_cmim (xcmid1 and xcmid2). The refre
 
 The drawn core couples MID_TRACK into VMID by 9.0 fF with the larger hold (5.5 fF before), and the divider's bottom node by 25.8 fF (`make layout`). A 1.2 V edge on 9.0 fF moves 8 pF by about 1.3 mV, so the layout must keep the controls and the divider away from VMID before the extracted core can meet the 0.5 mV as well.
 
+The two squares sit in the row of large passives, and the longer row lengthens the channels of the whole bias generator. The wiring of SMID rose from 33.2 to 47.9 fF and that of SREP from 35.7 to 50.3 fF, against their 20 fF sampling capacitors, and VB's from 240.4 to 267.4 fF. The hold must be placed where it does not stretch the bias generator's channels when that layout is redrawn.
+
 ## Runs
 
 vmid_refresh, tt, ss_cold and ff_hot, bias_gen schematic, kit's model, twelfth frame, 33 to 39 s of CPU each (doc/block_runs.md). The runs with the comparator's clock stopped, the pair's switch open, the replica taken off VMID and the 4 pF hold were made on copies of the bench and of spice/bias_gen.spice at ff_hot.
