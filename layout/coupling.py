@@ -14,14 +14,14 @@ SWITCHING = [
     "CK", "CKB", "DIV_EN", "MID_TRACK", "PAIR_TRACK", "PUMP_PRE",
     "PUMP_UP_FINE", "PUMP_DOWN_FINE", "PUMP_UP_COARSE", "PUMP_DOWN_COARSE",
     "LOW", "OUTP", "OUTN",
-    # bias comparator clock, tail and latch
-    "xbias/CKB", "xbias/T", "xbias/O1", "xbias/O2",
+    # bias comparator clocks, tail, drains and latch
+    "xbias/CKB", "xbias/CKP", "xbias/T", "xbias/D1", "xbias/D2", "xbias/S1", "xbias/S2", "xbias/O1", "xbias/O2",
     # pumps
     "xbias/FU", "xbias/FD", "xbias/CU", "xbias/CD",
     # divider
     "xbias/DIVT", "xbias/DIVB", "xbias/TAP",
     # decision latch
-    "xbias/QH", "xbias/QA", "xbias/QC",
+    "xbias/QH", "xbias/QL", "xbias/QA", "xbias/QC", "xbias/LOWB",
     # main comparator, every internal node is set and cleared once a clock
     "xcomparator/CKN", "xcomparator/CKP", "xcomparator/TAIL", "xcomparator/TAILN",
     "xcomparator/FP", "xcomparator/FN", "xcomparator/EP", "xcomparator/EN",
@@ -32,18 +32,20 @@ SWITCHING = [
 ]
 
 PAIRS = [
-    ("xbias/SMID", "xbias/SREP"),
-    ("xbias/P1", "xbias/P2"),
+    ("xbias/SREP", "xbias/SMID"),
+    ("xbias/D1", "xbias/D2"),
+    ("xbias/S1", "xbias/S2"),
     ("xbias/O1", "xbias/O2"),
 ]
 
 # Nets that change places under the mirror besides the pairs themselves. A side is compared with
-# the other side's coupling to the counterpart (SMID to P1 against SREP to P2), because a mirrored
+# the other side's coupling to the counterpart (SREP to D1 against SMID to D2), because a mirrored
 # layout couples each side to its own half.
 COUNTERPARTS = [
-    ("VMID", "VREP"),
-    ("LOW", "xbias/QH"),
+    ("VREP", "VMID"),
+    ("xbias/QL", "xbias/QH"),
     ("xbias/QA", "xbias/QC"),
+    ("xbias/LOWB", "LOW"),
 ]
 
 DEFAULT_NETLIST = Path(__file__).resolve().parents[1] / "build" / "extracted" / "core.spice"
