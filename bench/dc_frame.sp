@@ -1,4 +1,4 @@
-whole converter on transistors, a lead-in frame and then one frame for each dc input
+whole converter on transistors, one frame for each dc input from the release of reset
 
 xadc vinp vinn clk rst_n dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 done vdd vddl 0 sar_adc
 
@@ -46,6 +46,7 @@ vrelease release 0 pwl(0 1 4u 1 4.01u 0)
 .save v(vdd) v(vddl) v(clks) i(vdd) i(vddl) i(vclk) v(done)
 .save v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 .save v(xadc.sample) v(xadc.ck_cmp) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.vrep) v(xadc.vb) v(clk)
+.save v(rst_n) v(xadc.gear)
 .save v(xadc.dac_p_8) v(xadc.dac_p_7) v(xadc.dac_p_6) v(xadc.dac_p_5) v(xadc.dac_p_4) v(xadc.dac_p_3) v(xadc.dac_p_2) v(xadc.dac_p_1) v(xadc.dac_p_0)
 .save v(xadc.dac_n_8) v(xadc.dac_n_7) v(xadc.dac_n_6) v(xadc.dac_n_5) v(xadc.dac_n_4) v(xadc.dac_n_3) v(xadc.dac_n_2) v(xadc.dac_n_1) v(xadc.dac_n_0)
 

@@ -24,9 +24,10 @@ DECK = ROOT / "bench" / "dc_frame.sp"
 # reset holds clock 0 of the first frame, and the first rising edge starts its clock 1
 FIRST_FRAME = FIRST_EDGE - PERIOD
 
-# Reset puts bias_ctrl in coarse gear, so the loop leaves the balance point by one coarse step
-# and walks back in fine steps. Each run therefore starts with a lead-in frame that is not
-# measured, and then converts RUN_FRAMES inputs.
+# Reset leaves bias_ctrl in coarse gear with its step register at step up, and VB starts at the
+# balance point, so the first or second decision is the reversal that selects fine gear. The three
+# track clocks of the first frame hold three decisions before its first compare, so they are the
+# whole lead-in and every frame of a run is measured.
 RUN_FRAMES = 2
 
 # largest step at which halving it moved no code, compare count or rail power (doc/block_runs.md)
@@ -36,9 +37,15 @@ MAX_STEP = "20n"
 POINTS_PER_US = 500
 
 REPLICA_LIMIT_PCT = 8.0
-QUIET_LIMIT = 1e-6
+QUIET_MARGIN = 1e-6
 EDGE_GUARD = 100e-9
 VB_TOLERANCE = 1e-3
+
+# logic held in reset, VDD up since 1 us and reset released at 2 us
+RESET_WINDOW = (1.5e-6, 1.95e-6)
+RAIL_TOLERANCE = 0.01
+# a tenth of the quiet margin, so an unsettled reading cannot move the rule by more than that
+SETTLE_LIMIT = 0.1e-6
 LOGIC_OUTPUTS = ["v(xadc.sample)", "v(done)"] + [f"v(dout_{bit})" for bit in range(10)] + \
     [f"v(xadc.dac_{side}_{bit})" for side in "pn" for bit in range(9)]
 
@@ -122,10 +129,9 @@ def balance_point(runner, folder, vdd):
 
 
 def input_source(name, codes, vdd, sign):
-    # the unmeasured first frame takes the first input, and every frame's input steps at its clock 0
-    levels = [codes[0], *codes]
+    # every frame's input steps at its clock 0
     points = []
-    for index, code in enumerate(levels):
+    for index, code in enumerate(codes):
         level = vdd / 2 + sign * (code - 511.5) * vdd / 1024
         start = FIRST_FRAME + index * FRAME
         points.append(f"{0 if index == 0 else start + 1e-9:.9g} {level:.9g} {start + FRAME:.9g} {level:.9g}")
@@ -135,7 +141,7 @@ def input_source(name, codes, vdd, sign):
 def frame_deck(codes, vb0, vdd):
     header, netlist = includes()
     title, body = DECK.read_text().split("\n", 1)
-    stop = FIRST_FRAME + (len(codes) + 1) * FRAME + 1e-6
+    stop = FIRST_EDGE + len(codes) * FRAME + 1e-6
     lines = [
         title,
         f".include {header}",
@@ -167,16 +173,40 @@ def run_checks(waves, vddl, vb0):
             raise FrameError(f"{name} moves at {strays[0] * 1e6:.4f} us, away from every clock edge")
 
 
-def frame_figures(waves, vdd, vddl, index):
+def reset_leakage(waves, vdd, vddl):
+    """Static current of the logic rail in the reset window, with both rails up."""
+    time = vector(waves, "time")
+    start, stop = RESET_WINDOW
+    if time[0] > start or time[-1] < stop:
+        raise FrameError("the run does not hold the reset window")
+    inside = (time >= start) & (time <= stop)
+    if np.any(vector(waves, "v(rst_n)")[inside] > vddl / 2):
+        raise FrameError("reset is not held through its window")
+    for name, level in (("v(vddl)", vddl), ("v(vdd)", vdd)):
+        if np.any(np.abs(vector(waves, name)[inside] - level) > RAIL_TOLERANCE * level):
+            raise FrameError(f"{name} is off its level in the reset window")
+
+    ones = np.ones_like(time)
+    current = vector(waves, "i(vddl)")
+    middle = (start + stop) / 2
+    halves = [waveform.average_power(time, ones, current, *part) for part in ((start, middle), (middle, stop))]
+    if abs(halves[0] - halves[1]) > SETTLE_LIMIT:
+        raise FrameError(f"the logic rail current moves from {halves[0] * 1e6:.3f} to {halves[1] * 1e6:.3f} uA "
+                         "in the reset window")
+    return (halves[0] + halves[1]) / 2
+
+
+def frame_figures(waves, vdd, vddl, index, leakage):
     """Figures of the frame whose track phase is the index-th of the run, counted from 0."""
     time = vector(waves, "time")
     logic = vddl / 2
 
-    # a frame is placed by the end of its track phase, since SAMPLE is high through reset
+    # A frame is placed by the end of its track phase, since SAMPLE is high through reset. Its
+    # window runs over 16 clocks from its clock 1, because reset holds clock 0 of the first frame.
     track_end = waveform.crossings(time, vector(waves, "v(xadc.sample)"), logic, rising=False)
     if len(track_end) <= index:
         raise FrameError(f"the run holds {len(track_end)} track phases, not {index + 1}")
-    start = track_end[index] - 4 * PERIOD
+    start = track_end[index] - 3 * PERIOD
     stop = start + FRAME
     if start < time[0] or stop > time[-1]:
         raise FrameError("the run does not hold the whole frame")
@@ -201,15 +231,19 @@ def frame_figures(waves, vdd, vddl, index):
     if inside.sum() != DECISIONS:
         raise FrameError(f"{inside.sum()} comparator clocks in the frame")
 
-    replica = waveform.sample(time, vector(waves, "v(xadc.vrep)"), [compares[inside][0]])[0]
+    first = compares[inside][0]
+    if waveform.sample(time, vector(waves, "v(xadc.gear)"), [first])[0] > logic:
+        raise FrameError("bias_ctrl is still in coarse gear at the first compare")
+    replica = waveform.sample(time, vector(waves, "v(xadc.vrep)"), [first])[0]
     replica_pct = 100 * abs(replica - vdd / 2) / vdd
     if replica_pct > REPLICA_LIMIT_PCT:
         raise FrameError(f"replica {replica_pct:.2f}% of VDD from VDD/2 at the first compare")
 
     logic_current = vector(waves, "i(vddl)")
     quiet = waveform.quiet_current(time, logic_current, edges, start, stop, guard=EDGE_GUARD)
-    if quiet > QUIET_LIMIT:
-        raise FrameError(f"logic rail draws {quiet * 1e6:.3f} uA over 1 us away from the clock edges")
+    if quiet - leakage > QUIET_MARGIN:
+        raise FrameError(f"logic rail draws {quiet * 1e6:.3f} uA over 1 us away from the clock edges, "
+                         f"{(quiet - leakage) * 1e6:.3f} uA above its {leakage * 1e6:.3f} uA in reset")
 
     return {
         "code": code,
@@ -219,8 +253,13 @@ def frame_figures(waves, vdd, vddl, index):
         "clock": waveform.average_power(time, vector(waves, "v(clks)"), vector(waves, "i(vclk)"), start, stop),
         "replica_pct": replica_pct,
         "quiet": quiet,
+        "leakage": leakage,
         "sample_fall": sample_fall,
     }
+
+
+def quiet_excess(frames):
+    return max(frame["quiet"] - frame["leakage"] for frame in frames)
 
 
 def main():
@@ -249,7 +288,8 @@ def main():
             runner.run("frame.sp", folder)
             waves = read_raw(folder / "frame.raw")
             run_checks(waves, vddl, vb0)
-            return [frame_figures(waves, vdd, vddl, index) for index in range(1, len(group) + 1)]
+            leakage = reset_leakage(waves, vdd, vddl)
+            return [frame_figures(waves, vdd, vddl, index, leakage) for index in range(len(group))]
         except (FrameError, RawFileError, OSError, KeyError, ValueError) as error:
             runner.stop()
             raise FrameError(f"codes from {int(group[0])}: {error}") from error
@@ -272,7 +312,7 @@ def main():
     for code, frame in zip(codes, frames):
         print(f"frame {code}: code {frame['code']}, replica {frame['replica_pct']:.2f}%, "
               f"sample falls {frame['sample_fall'] * 1e9:.1f} ns after its edge, logic rail {frame['logic'] * 1e9:.2f} nW, "
-              f"quiet logic current {frame['quiet'] * 1e9:.2f} nA")
+              f"quiet logic current {frame['quiet'] * 1e9:.2f} nA against {frame['leakage'] * 1e9:.2f} nA in reset")
 
     measured = np.array([frame["code"] for frame in frames])
     gain, offset, error = transfer.line_fit(codes, measured)
@@ -298,6 +338,8 @@ def main():
     print(f"replica_first_pct = {frames[0]['replica_pct']:.3f}")
     print(f"replica_worst_pct = {max(frame['replica_pct'] for frame in frames):.3f}")
     print(f"quiet_logic_na = {1e9 * max(frame['quiet'] for frame in frames):.3f}")
+    print(f"leakage_logic_na = {1e9 * max(frame['leakage'] for frame in frames):.3f}")
+    print(f"quiet_above_leakage_na = {1e9 * quiet_excess(frames):.3f}")
     print(f"sample_fall_ns = {1e9 * max(frame['sample_fall'] for frame in frames):.2f}")
     print(f"cpu_s = {runner.cpu:.0f}")
     return 0

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import standin  # noqa: E402
-from measure.rawfile import read_raw  # noqa: E402
+from measure.rawfile import RawFileError, read_raw  # noqa: E402
 
 LABEL = "rebuilt partition model"
 
@@ -34,7 +34,7 @@ def prepare(config, corner, bench, folder):
     return env
 
 
-def frame_case(config, corner, step, code, folder):
+def frame_case(config, corner, step, codes, folder):
     bench = {entry["name"]: entry for entry in config["bench"]}["dc_sweep"]
     env = prepare(config, corner, bench, folder)
     sweep = module("dc_sweep")
@@ -43,12 +43,20 @@ def frame_case(config, corner, step, code, folder):
     runner = sweep.Runner()
     vdd, vddl = corner["vdd"], corner["params"]["vddl"]
     vb0 = sweep.balance_point(runner, folder / "balance", vdd)
-    (folder / "frame.sp").write_text(sweep.frame_deck([code], vb0, vdd))
+    (folder / "frame.sp").write_text(sweep.frame_deck(codes, vb0, vdd))
     runner.cpu = 0.0
-    runner.run("frame.sp", folder)
-    waves = read_raw(folder / "frame.raw")
-    sweep.run_checks(waves, vddl, vb0)
-    return sweep.frame_figures(waves, vdd, vddl, 1), runner.cpu
+    # frames are judged in order, so a run that fails late still gives its earlier frames
+    frames = []
+    try:
+        runner.run("frame.sp", folder)
+        waves = read_raw(folder / "frame.raw")
+        sweep.run_checks(waves, vddl, vb0)
+        leakage = sweep.reset_leakage(waves, vdd, vddl)
+        for index in range(len(codes)):
+            frames.append(sweep.frame_figures(waves, vdd, vddl, index, leakage))
+    except (sweep.FrameError, RawFileError, OSError, KeyError, ValueError) as error:
+        return frames, runner.cpu, str(error)
+    return frames, runner.cpu, None
 
 
 def bias_case(config, corner, step, folder):
@@ -70,36 +78,49 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["dc_sweep", "bias_startup"])
     parser.add_argument("--corner", action="append", required=True)
-    parser.add_argument("--step", action="append", required=True)
-    parser.add_argument("--code", type=int, default=512)
+    parser.add_argument("--step", action="append", help="maximum time steps, the bench's own if none")
+    parser.add_argument("--code", type=int, action="append", help="one frame for each code, 512 if none")
     parser.add_argument("--out", default=str(ROOT / "build" / "step_study"), type=lambda path: str(Path(path).resolve()))
     args = parser.parse_args()
 
     os.environ["SPICE_USERINIT_DIR"] = str(standin.PARTITION)
     config, limits = standin.load_config()
     corners = {corner["name"]: corner for corner in limits["corner"]}
-    cases = [(name, step) for name in args.corner for step in args.step]
+    steps = args.step or [module("dc_sweep").MAX_STEP]
+    codes = args.code or [512]
+    cases = [(name, step) for name in args.corner for step in steps]
+    bench = {entry["name"]: entry for entry in config["bench"]}[args.bench]
+    standin.extract(config, bench["cell"])
 
     def one(case):
         name, step = case
-        folder = Path(args.out) / args.bench / f"{name}_{step}"
+        folder = Path(args.out) / args.bench / f"{name}_{step}_{'_'.join(map(str, codes))}"
         if args.bench == "dc_sweep":
-            return frame_case(config, corners[name], step, args.code, folder)
+            return frame_case(config, corners[name], step, codes, folder)
         return bias_case(config, corners[name], step, folder)
 
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         results = dict(zip(cases, pool.map(one, cases)))
+    failed = False
     for (name, step), result in results.items():
         if args.bench == "dc_sweep":
-            figures, cpu = result
-            print(f"{LABEL}: dc frame, code {args.code}, {name}, step {step}: code {figures['code']}, "
-                  f"{len(figures['delays'])} compares, logic rail {figures['logic'] * 1e9:.3f} nW, "
-                  f"core {figures['core'] * 1e9:.3f} nW, replica {figures['replica_pct']:.2f}%, cpu {cpu:.0f} s")
+            frames, cpu, error = result
+            for code, figures in zip(codes, frames):
+                print(f"{LABEL}: dc frame, code {code}, {name}, step {step}: code {figures['code']}, "
+                      f"{len(figures['delays'])} compares, logic rail {figures['logic'] * 1e9:.3f} nW, "
+                      f"core {figures['core'] * 1e9:.3f} nW, replica {figures['replica_pct']:.2f}%, "
+                      f"quiet logic current {figures['quiet'] * 1e9:.2f} nA, leakage in reset {figures['leakage'] * 1e9:.2f} nA")
+            if error:
+                failed = True
+                print(f"{LABEL}: dc run, codes {' '.join(map(str, codes))}, {name}, step {step}: FAILED: {error}")
+            print(f"{LABEL}: dc run, codes {' '.join(map(str, codes))}, {name}, step {step}: cpu {cpu:.0f} s")
         else:
             code, figures, error, cpu = result
             shown = ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
             print(f"{LABEL}: bias_startup, {name}, step {step}: exit {code}, {shown} {error}, cpu {cpu:.0f} s")
+            failed = failed or code != 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
