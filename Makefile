@@ -14,7 +14,7 @@ LOGIC := sar_logic bias_ctrl
 sar_logic_SOURCES := rtl/sar_logic.sv
 bias_ctrl_SOURCES := rtl/bias_ctrl.sv
 
-.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture crossings-decks dac-step hold-droop comparator-timing replica-balance vmid-refresh replica-step level-up-ramp bias-ctrl-loop logic-power block-runs standin-fault
+.PHONY: all logic test signoff adc check clean partition-model standin layout layout-picture crossings-decks dac-step hold-droop comparator-timing replica-balance vmid-refresh replica-step level-up-ramp bias-ctrl-loop logic-power block-runs standin-fault dc-ff-hot-quiet
 .SECONDARY:
 
 all: logic
@@ -96,6 +96,11 @@ bias-ctrl-loop: logic
 # stops at logic edges
 logic-power: logic partition-model
 	$(PYTHON) bench/logic_power.py --corner tt
+
+# one run of the dc sweep at ff_hot on the stand-in, the centre of code 512, printing the logic rail's
+# current in reset and each frame's quiet current; it fails when the frame misses a check
+dc-ff-hot-quiet: logic partition-model layout
+	$(PYTHON) bench/step_study.py dc_sweep --corner ff_hot --code 512 --out build/dc_ff_hot_quiet
 
 block-runs: dac-step hold-droop comparator-timing replica-balance vmid-refresh replica-step level-up-ramp bias-ctrl-loop
 
