@@ -31,7 +31,7 @@ FIRST_FRAME = FIRST_EDGE - PERIOD
 RUN_FRAMES = 2
 
 # largest step at which halving it moved no code, compare count or rail power (doc/block_runs.md)
-MAX_STEP = "20n"
+MAX_STEP = "40n"
 
 # time points a run may take for each microsecond it simulates; the stand-in takes about 80
 POINTS_PER_US = 500
@@ -196,26 +196,46 @@ def reset_leakage(waves, vdd, vddl):
     return (halves[0] + halves[1]) / 2
 
 
-def frame_figures(waves, vdd, vddl, index, leakage):
-    """Figures of the frame whose track phase is the index-th of the run, counted from 0."""
+def frame_window(waves, vddl, index):
     time = vector(waves, "time")
-    logic = vddl / 2
 
     # A frame is placed by the end of its track phase, since SAMPLE is high through reset. Its
     # window runs over 16 clocks from its clock 1, because reset holds clock 0 of the first frame.
-    track_end = waveform.crossings(time, vector(waves, "v(xadc.sample)"), logic, rising=False)
+    track_end = waveform.crossings(time, vector(waves, "v(xadc.sample)"), vddl / 2, rising=False)
     if len(track_end) <= index:
         raise FrameError(f"the run holds {len(track_end)} track phases, not {index + 1}")
     start = track_end[index] - 3 * PERIOD
     stop = start + FRAME
     if start < time[0] or stop > time[-1]:
         raise FrameError("the run does not hold the whole frame")
+    return track_end[index], start, stop
 
+
+def clock_edges(waves, vddl):
+    time = vector(waves, "time")
     clock = vector(waves, "v(clk)")
-    rises = waveform.crossings(time, clock, logic, rising=True)
-    falls = waveform.crossings(time, clock, logic, rising=False)
-    edges = np.sort(np.concatenate([rises, falls]))
-    sample_fall = track_end[index] - rises[np.argmin(np.abs(rises - track_end[index]))]
+    return [waveform.crossings(time, clock, vddl / 2, rising=rising) for rising in (True, False)]
+
+
+def frame_quiet(waves, vddl, index):
+    _, start, stop = frame_window(waves, vddl, index)
+    edges = np.sort(np.concatenate(clock_edges(waves, vddl)))
+    return waveform.quiet_current(vector(waves, "time"), vector(waves, "i(vddl)"), edges, start, stop, guard=EDGE_GUARD)
+
+
+def frame_figures(waves, vdd, vddl, index, leakage):
+    """Figures of the frame whose track phase is the index-th of the run, counted from 0."""
+    time = vector(waves, "time")
+    logic = vddl / 2
+    track_end, start, stop = frame_window(waves, vddl, index)
+
+    quiet = frame_quiet(waves, vddl, index)
+    if quiet - leakage > QUIET_MARGIN:
+        raise FrameError(f"logic rail draws {quiet * 1e6:.3f} uA over 1 us away from the clock edges, "
+                         f"{(quiet - leakage) * 1e6:.3f} uA above its {leakage * 1e6:.3f} uA in reset")
+
+    rises, falls = clock_edges(waves, vddl)
+    sample_fall = track_end - rises[np.argmin(np.abs(rises - track_end))]
 
     done = waveform.crossings(time, vector(waves, "v(done)"), logic, rising=True)
     done = done[(done > start) & (done < stop)]
@@ -240,10 +260,6 @@ def frame_figures(waves, vdd, vddl, index, leakage):
         raise FrameError(f"replica {replica_pct:.2f}% of VDD from VDD/2 at the first compare")
 
     logic_current = vector(waves, "i(vddl)")
-    quiet = waveform.quiet_current(time, logic_current, edges, start, stop, guard=EDGE_GUARD)
-    if quiet - leakage > QUIET_MARGIN:
-        raise FrameError(f"logic rail draws {quiet * 1e6:.3f} uA over 1 us away from the clock edges, "
-                         f"{(quiet - leakage) * 1e6:.3f} uA above its {leakage * 1e6:.3f} uA in reset")
 
     return {
         "code": code,

@@ -47,6 +47,7 @@ def frame_case(config, corner, step, codes, folder):
     runner.cpu = 0.0
     # frames are judged in order, so a run that fails late still gives its earlier frames
     frames = []
+    errors = (sweep.FrameError, RawFileError, OSError, KeyError, ValueError)
     try:
         runner.run("frame.sp", folder)
         waves = read_raw(folder / "frame.raw")
@@ -54,8 +55,17 @@ def frame_case(config, corner, step, codes, folder):
         leakage = sweep.reset_leakage(waves, vdd, vddl)
         for index in range(len(codes)):
             frames.append(sweep.frame_figures(waves, vdd, vddl, index, leakage))
-    except (sweep.FrameError, RawFileError, OSError, KeyError, ValueError) as error:
-        return frames, runner.cpu, str(error)
+    except errors as error:
+        # a frame that fails a later check still shows its logic rail against the rule
+        message = str(error)
+        if "leakage" in locals():
+            try:
+                quiet = sweep.frame_quiet(waves, vddl, len(frames))
+                message += (f" (quiet logic current {quiet * 1e9:.2f} nA against {leakage * 1e9:.2f} nA in reset, "
+                            f"rule {sweep.QUIET_MARGIN * 1e9:.0f} nA above it)")
+            except errors:
+                pass
+        return frames, runner.cpu, message
     return frames, runner.cpu, None
 
 

@@ -83,7 +83,17 @@ bench/step_study.py runs the whole converter on the rebuilt partition model, a l
 | 100 ns | 11 compares, and a DAC line moved at 343 us, away from every clock edge | | | | | about 800 |
 | 200 ns | 11 compares | | | | | about 800 |
 
-20 ns is the largest step whose results do not move when it is halved, so dc_frame and bias_startup both use it. The same pair of runs at ss_cold could not be made, because the frame's operating point there did not converge (VB started at 0.048 V against 0.216 V). The first 60 us of the frame took 204 s with KLU and 211 s with the default solver, so the solver was left as it was.
+20 ns was the largest step whose results did not move when it was halved, so dc_frame and bias_startup both took it. The same pair of runs at ss_cold could not be made, because the frame's operating point there did not converge (VB started at 0.048 V against 0.216 V). The first 60 us of the frame took 204 s with KLU and 211 s with the default solver, so the solver was left as it was.
+
+With the benches on the extracted core, reltol=1e-4 in the options (`method=gear chgtol=1e-16 gmin=1e-15 reltol=1e-4`) and every frame measured from the release of reset, the study was repeated at tt on one frame at the centre of code 512 (bench/step_study.py, stand-in, extracted core, 206 us a run). The runs shared the machine's 8 cores with up to seven other ngspice runs.
+
+| Maximum step | Code | Compares | Logic rail | Core rail | Replica at the first compare | Leakage in reset | Quiet logic current | Time points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 20 ns | 512 | 10 | 126.208 nW | 55.137 nW | 4.21% | 29.90 nA | 139.17 nA | 28,125 | 1,746 |
+| 40 ns | 512 | 10 | 126.201 nW | 55.128 nW | 4.21% | 29.87 nA | 139.17 nA | 23,290 | 1,619 |
+STEP_80_ROW
+
+Halving 40 ns to 20 ns moved no code or compare count and moved the rail powers by less than 0.02%, so dc_frame now takes 40 ns. It saves only 7% of a frame, because the step is set by the error control at the edges, not by the limit: at 40 ns the median step is 26 ps, the steps at the limit are 20% of the points and cover most of the time between edges, and every clock still takes 1,100 to 2,000 points. The point limit (500 a microsecond against the 113 that the frame takes) and the 44 saved vectors (an 8.4 MB raw file) cost nothing measurable. The options line stays as it is (reltol=1e-4, doc/notes/dac-select-after-edge.md), so the frame's cost now lies in its edges and in the number of frames, not in a simulator setting.
 
 ## Replica balance point
 
@@ -135,6 +145,14 @@ error_lsb 0.4627 after offset and gain removal, gain 1.055 (the top-plate parasi
 
 The figures above are of the schematic with wire estimates. With the benches on the extracted core, .ci/run on a clean clone gave no figure: the run of codes 288 and 352 failed when DAC_N_5 rose 100.6 ns after its clock edge (doc/notes/dac-select-after-edge.md), and the sweep stopped its other runs after 26,618 s of CPU in all. The same bench code on the kit's model stopped with "timestep too small" at 67.5 us at tt and 10.97 us at ss_cold on the extracted core; at ff_hot its first run had not ended when the spec check reached its 3600 s limit. A single ff_hot frame on the kit's model (schematic with estimates, a lead-in and the centre of code 512, VB started at a guessed 0.31 V) ran to its end in 1,878 s of CPU, read 514 and drew 1.056 uA from the logic rail over 1 us away from the clock edges, above the 1 uA rule.
 
+### Frames from the release of reset
+
+Each run of dc_sweep converts its two inputs in the first two frames after reset, with no lead-in frame. Reset leaves bias_ctrl in coarse gear with its step register at step up, and the bench holds VB at the balance point until 4 us. The gear register selects fine gear at the first reversal, so from the balance point the loop needs at most two decisions, taken at the falling edges that end clocks 1 and 2 (11.25 and 23.75 us). Either the first decision steps down, or it takes one coarse step up (about 7% of VDD at VREP at tt) and the second one reverses. The first frame's three track clocks hold three decisions before its first compare at 42.5 us, so they are the whole lead-in. Coarse gear cannot return within a run, because the gear rule needs a whole frame without a reversal after another one. A frame fails when GEAR is still high at its first compare, and the replica check at that compare is unchanged. A frame's figures are taken over the 16 clocks from its clock 1, because reset holds clock 0 of the first frame. A run simulates 406 us where it took 593.5 us.
+
+The logic rail's current between 1.5 and 1.95 us, with the logic in reset and both rails up, is printed with every frame as its leakage, and a frame fails when its quiet current is more than 1 uA above it (doc/notes/quiet-current-rule-at-ff-hot.md).
+
+The sweep's first run, codes 32 and 96, was rerun this way (bench/step_study.py, tt, extracted core, stand-in, 20 ns step). It read 0 and 67, the codes that the same run's two measured frames read after a lead-in frame in .ci/run on a clean clone of 33311be, before reltol=1e-4 joined the options. The first decision stepped down, so GEAR fell at 11.25 us and no coarse step was taken. The replica sat 5.02% and 0.94% of VDD from VDD/2 at the two first compares, the logic rail drew 124.9 and 128.1 nW and the core 54.1 and 52.7 nW, and the leakage in reset was 29.90 nA. The run took 3,251 s of CPU (54,806 points). The frame at the centre of code 512 alone took 1,746 s at the same step, so dropping the lead-in frame saves about 1,600 s of a run of about 4,900 s, a third, or about 13,000 s over the sweep's eight runs. This saving is estimated from those two runs and was not measured on a paired run with a lead-in.
+
 ## CPU time of the benches
 
 CPU times are user and system seconds of one thread. Each row names the run that gave it. The kit's model cannot carry the benches with logic cells (it stops at a logic edge), so their rows are judged on the stand-in (rebuilt partition model).
@@ -144,6 +162,8 @@ CPU times are user and system seconds of one thread. Each row names the run that
 | dc_sweep, 8 runs of a lead-in and two measured frames | stand-in | extracted core | 37,599 s, stopped when a run failed its replica check | not run | not run | .ci/run on a clean clone of 33311be |
 | dc_sweep, same | stand-in | schematic with wire estimates | 27,101 s, every frame | not run | not run | .ci/run on a clean clone, before the core was drawn into the benches |
 | dc_sweep, one frame | stand-in | extracted core | about 1,570 s | | | the same run, divided by its frames |
+| dc_sweep, codes 32 and 96 from the release of reset, 20 ns step | stand-in | extracted core | 3,251 s | | | bench/step_study.py |
+| dc_sweep, one frame at the centre of code 512 from the release of reset | stand-in | extracted core | 1,746 s (20 ns), 1,619 s (40 ns), 1,429 s (80 ns) | | 1,437 s (40 ns), failed its gear check | bench/step_study.py, make dc-ff-hot-quiet |
 | dc_sweep, one frame at the centre of code 512 with its lead-in | kit | schematic with wire estimates | stops at a logic edge | stops at a logic edge | 1,878 s, ran to its end | single runs |
 | dc_sweep in signoff/adc.toml | kit | extracted core | stops at 67.5 us | stops at 10.97 us | cut at the bench's time limit of 60 minutes | .ci/run on a clean clone of 33311be |
 | dc_sweep in signoff/adc.toml | kit | extracted core | cut at 10 minutes | cut at 10 minutes | cut at 10 minutes | .ci/run on a clean clone of 62c530b, beside the stand-in |
