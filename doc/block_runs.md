@@ -91,9 +91,9 @@ With the benches on the extracted core, reltol=1e-4 in the options (`method=gear
 |---|---|---|---|---|---|---|---|---|---|
 | 20 ns | 512 | 10 | 126.208 nW | 55.137 nW | 4.21% | 29.90 nA | 139.17 nA | 28,125 | 1,746 |
 | 40 ns | 512 | 10 | 126.201 nW | 55.128 nW | 4.21% | 29.87 nA | 139.17 nA | 23,290 | 1,619 |
-STEP_80_ROW
+| 80 ns | 512 | 10 | 126.168 nW | 55.120 nW | 4.21% | 29.84 nA | 139.17 nA | 20,985 | 1,429 |
 
-Halving 40 ns to 20 ns moved no code or compare count and moved the rail powers by less than 0.02%, so dc_frame now takes 40 ns. It saves only 7% of a frame, because the step is set by the error control at the edges, not by the limit: at 40 ns the median step is 26 ps, the steps at the limit are 20% of the points and cover most of the time between edges, and every clock still takes 1,100 to 2,000 points. The point limit (500 a microsecond against the 113 that the frame takes) and the 44 saved vectors (an 8.4 MB raw file) cost nothing measurable. The options line stays as it is (reltol=1e-4, doc/notes/dac-select-after-edge.md), so the frame's cost now lies in its edges and in the number of frames, not in a simulator setting.
+Halving 40 ns to 20 ns moved no code or compare count and moved the rail powers by less than 0.02%, so dc_frame now takes 40 ns. It saves only 7% of a frame, because the step is set by the error control at the edges, not by the limit: at 40 ns the median step is 26 ps, the steps at the limit are 20% of the points and cover most of the time between edges, and every clock still takes 1,100 to 2,000 points. The same 40 ns frame with `.options klu` added to a copy of its deck read the same code, compares and rail powers (126.202 and 55.127 nW) and took 1,824 s of CPU, 13% more, so the default solver stays. The point limit (500 a microsecond against the 113 that the frame takes) and the 44 saved vectors (an 8.4 MB raw file) cost nothing measurable. The options line stays as it is (reltol=1e-4, doc/notes/dac-select-after-edge.md), so the frame's cost now lies in its edges and in the number of frames, not in a simulator setting.
 
 ## Replica balance point
 
@@ -152,6 +152,8 @@ Each run of dc_sweep converts its two inputs in the first two frames after reset
 The logic rail's current between 1.5 and 1.95 us, with the logic in reset and both rails up, is printed with every frame as its leakage, and a frame fails when its quiet current is more than 1 uA above it (doc/notes/quiet-current-rule-at-ff-hot.md).
 
 The sweep's first run, codes 32 and 96, was rerun this way (bench/step_study.py, tt, extracted core, stand-in, 20 ns step). It read 0 and 67, the codes that the same run's two measured frames read after a lead-in frame in .ci/run on a clean clone of 33311be, before reltol=1e-4 joined the options. The first decision stepped down, so GEAR fell at 11.25 us and no coarse step was taken. The replica sat 5.02% and 0.94% of VDD from VDD/2 at the two first compares, the logic rail drew 124.9 and 128.1 nW and the core 54.1 and 52.7 nW, and the leakage in reset was 29.90 nA. The run took 3,251 s of CPU (54,806 points). The frame at the centre of code 512 alone took 1,746 s at the same step, so dropping the lead-in frame saves about 1,600 s of a run of about 4,900 s, a third, or about 13,000 s over the sweep's eight runs. This saving is estimated from those two runs and was not measured on a paired run with a lead-in.
+
+`make dc-ff-hot-quiet` runs one such run at ff_hot, the centre of code 512 (stand-in, extracted core, 40 ns step). It took 1,437 s of CPU. The logic rail drew 820.9 nA in reset and 935.0 nA at most over 1 us away from the clock edges in the frame, 114 nA above it, so the frame met the quiet-current rule that the earlier fixed 1 uA limit would have failed. The frame failed its gear check instead: the bias loop stayed in coarse gear through the whole frame, with the replica 30.06% of VDD from VDD/2 at the first compare (doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md).
 
 ## CPU time of the benches
 
