@@ -31,7 +31,7 @@ FIRST_FRAME = FIRST_EDGE - PERIOD
 RUN_FRAMES = 2
 
 # largest step at which halving it moved no code, compare count or rail power (doc/block_runs.md)
-MAX_STEP = "40n"
+MAX_STEP = "80n"
 
 # time points a run may take for each microsecond it simulates; the stand-in takes about 80
 POINTS_PER_US = 500

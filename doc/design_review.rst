@@ -185,8 +185,8 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - D4
      - The frame's quiet-current rule (1 uA on the logic rail) is below the logic's own leakage at ff_hot, where a frame on the kit's model failed it at 1.056 uA.
      - blocks the dc rows at ff_hot
-     - Not yet: the rule compares the quiet current with the logic rail's static current, measured in the same run with the logic in reset and the rails up.
-     - dc_sweep at ff_hot on the stand-in, once, with the leakage printed. Not run. Open.
+     - The rule compares each frame's quiet current with the logic rail's current between 1.5 and 1.95 us of the same run, with the logic in reset and both rails up, and fails a frame more than 1 uA above it. A run whose reset window cannot be measured fails (doc/notes/quiet-current-rule-at-ff-hot.md).
+     - make dc-ff-hot-quiet (ff_hot, code 512, extracted core, stand-in, 40 ns): 820.9 nA in reset and 935.0 nA quiet, 114 nA above it, met. The frame failed its gear check, because the bias loop stayed in coarse gear through the frame (D2, doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md). Open until a frame at ff_hot passes every check.
    * - D5
      - Power is 180.6 nW at tt against 150 nW, of which the logic takes 109.7 nW against its 100 nW budget and the eight-unit replica 32 nW against 1 nW.
      - blocks power_typical
@@ -200,5 +200,5 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - D7
      - .ci/run took 1 h 47 min 44 s on a clean clone, 12 minutes inside CI's limit, most of it in kit-model runs that cannot give a figure and in the stand-in's frames at about 1,570 s of CPU each.
      - CI near its limit
-     - The kit-model runs of dc_sweep and bias_startup are cut at 10 minutes, and every bench's CPU time is kept in doc/block_runs.md. The frame's cost and the unmeasured lead-in are not cut yet.
-     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before. The stand-in's sweep, eight runs of three frames each, sets the length of the whole run, and that run was not followed to its end. Open.
+     - The kit-model runs of dc_sweep and bias_startup are cut at 10 minutes, and every bench's CPU time is kept in doc/block_runs.md. Each dc run now measures its two frames from the release of reset with no lead-in frame, since the loop leaves coarse gear within the first frame's track clocks, and the frame's maximum step is the largest that halving did not move (doc/block_runs.md, Maximum time step of the dc frame).
+     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before. The stand-in's sweep, eight runs of three frames each, sets the length of the whole run, and that run was not followed to its end. The run of codes 32 and 96 without a lead-in read 0 and 67, as before, in 3,251 s of CPU at 20 ns (tt, extracted core, stand-in), about a third less than with its lead-in frame. .ci/run not rerun. Open.

@@ -92,8 +92,9 @@ With the benches on the extracted core, reltol=1e-4 in the options (`method=gear
 | 20 ns | 512 | 10 | 126.208 nW | 55.137 nW | 4.21% | 29.90 nA | 139.17 nA | 28,125 | 1,746 |
 | 40 ns | 512 | 10 | 126.201 nW | 55.128 nW | 4.21% | 29.87 nA | 139.17 nA | 23,290 | 1,619 |
 | 80 ns | 512 | 10 | 126.168 nW | 55.120 nW | 4.21% | 29.84 nA | 139.17 nA | 20,985 | 1,429 |
+| 160 ns | 512 | 10 | 127.392 nW | 55.123 nW | 4.23% | 29.84 nA | 139.17 nA | 19,696 | 1,558 |
 
-Halving 40 ns to 20 ns moved no code or compare count and moved the rail powers by less than 0.02%, so dc_frame now takes 40 ns. It saves only 7% of a frame, because the step is set by the error control at the edges, not by the limit: at 40 ns the median step is 26 ps, the steps at the limit are 20% of the points and cover most of the time between edges, and every clock still takes 1,100 to 2,000 points. The same 40 ns frame with `.options klu` added to a copy of its deck read the same code, compares and rail powers (126.202 and 55.127 nW) and took 1,824 s of CPU, 13% more, so the default solver stays. The point limit (500 a microsecond against the 113 that the frame takes) and the 44 saved vectors (an 8.4 MB raw file) cost nothing measurable. The options line stays as it is (reltol=1e-4, doc/notes/dac-select-after-edge.md), so the frame's cost now lies in its edges and in the number of frames, not in a simulator setting.
+Halving 80 ns to 40 ns moved no code or compare count and moved the rail powers by less than 0.03% (40 to 20 ns by less than 0.01%), while 160 ns moved the logic rail by 1% and cost more than 80 ns. dc_frame therefore takes 80 ns, which was checked at tt on this frame alone. It saves only 18% of a frame against 20 ns, because the step is set by the error control at the edges more than by the limit: at 40 ns the median step is 26 ps, the steps at the limit are 20% of the points and cover most of the time between edges, and every clock still takes 1,100 to 2,000 points. The same 40 ns frame with `.options klu` added to a copy of its deck read the same code, compares and rail powers (126.202 and 55.127 nW) and took 1,824 s of CPU, 13% more, so the default solver stays. The point limit (500 a microsecond against the 113 that the frame takes) and the 44 saved vectors (an 8.4 MB raw file) cost nothing measurable. The options line stays as it is (reltol=1e-4, doc/notes/dac-select-after-edge.md), so the frame's cost now lies in its edges and in the number of frames, not in a simulator setting.
 
 ## Replica balance point
 
@@ -165,7 +166,7 @@ CPU times are user and system seconds of one thread. Each row names the run that
 | dc_sweep, same | stand-in | schematic with wire estimates | 27,101 s, every frame | not run | not run | .ci/run on a clean clone, before the core was drawn into the benches |
 | dc_sweep, one frame | stand-in | extracted core | about 1,570 s | | | the same run, divided by its frames |
 | dc_sweep, codes 32 and 96 from the release of reset, 20 ns step | stand-in | extracted core | 3,251 s | | | bench/step_study.py |
-| dc_sweep, one frame at the centre of code 512 from the release of reset | stand-in | extracted core | 1,746 s (20 ns), 1,619 s (40 ns), 1,429 s (80 ns) | | 1,437 s (40 ns), failed its gear check | bench/step_study.py, make dc-ff-hot-quiet |
+| dc_sweep, one frame at the centre of code 512 from the release of reset | stand-in | extracted core | 1,746 s (20 ns), 1,619 s (40 ns), 1,429 s (80 ns), 1,558 s (160 ns) | | 1,437 s (40 ns), failed its gear check | bench/step_study.py, make dc-ff-hot-quiet |
 | dc_sweep, one frame at the centre of code 512 with its lead-in | kit | schematic with wire estimates | stops at a logic edge | stops at a logic edge | 1,878 s, ran to its end | single runs |
 | dc_sweep in signoff/adc.toml | kit | extracted core | stops at 67.5 us | stops at 10.97 us | cut at the bench's time limit of 60 minutes | .ci/run on a clean clone of 33311be |
 | dc_sweep in signoff/adc.toml | kit | extracted core | cut at 10 minutes | cut at 10 minutes | cut at 10 minutes | .ci/run on a clean clone of 62c530b, beside the stand-in |
