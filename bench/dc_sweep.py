@@ -33,7 +33,7 @@ RUN_FRAMES = 2
 # largest step at which halving it moved no code, compare count or rail power (doc/block_runs.md)
 MAX_STEP = "80n"
 
-# time points a run may take for each microsecond it simulates; the stand-in takes about 80
+# time points a run may take for each microsecond it simulates; the stand-in takes about 100 to 140
 POINTS_PER_US = 500
 
 REPLICA_LIMIT_PCT = 8.0
@@ -234,7 +234,7 @@ def frame_figures(waves, vdd, vddl, index, leakage):
         raise FrameError(f"logic rail draws {quiet * 1e6:.3f} uA over 1 us away from the clock edges, "
                          f"{(quiet - leakage) * 1e6:.3f} uA above its {leakage * 1e6:.3f} uA in reset")
 
-    rises, falls = clock_edges(waves, vddl)
+    rises, _ = clock_edges(waves, vddl)
     sample_fall = track_end - rises[np.argmin(np.abs(rises - track_end))]
 
     done = waveform.crossings(time, vector(waves, "v(done)"), logic, rising=True)
