@@ -154,7 +154,7 @@ The logic rail's current between 1.5 and 1.95 us, with the logic in reset and bo
 
 The sweep's first run, codes 32 and 96, was rerun this way (bench/step_study.py, tt, extracted core, stand-in, 20 ns step). It read 0 and 67, the codes that the same run's two measured frames read after a lead-in frame in .ci/run on a clean clone of 33311be, before reltol=1e-4 joined the options. The first decision stepped down, so GEAR fell at 11.25 us and no coarse step was taken. The replica sat 5.02% and 0.94% of VDD from VDD/2 at the two first compares, the logic rail drew 124.9 and 128.1 nW and the core 54.1 and 52.7 nW, and the leakage in reset was 29.90 nA. The run took 3,251 s of CPU (54,806 points). The frame at the centre of code 512 alone took 1,746 s at the same step, so dropping the lead-in frame saves about 1,600 s of a run of about 4,900 s, a third, or about 13,000 s over the sweep's eight runs. This saving is estimated from those two runs and was not measured on a paired run with a lead-in.
 
-`make dc-ff-hot-quiet` runs one such run at ff_hot, the centre of code 512 (stand-in, extracted core, 40 ns step). It took 1,437 s of CPU. The logic rail drew 820.9 nA in reset and 935.0 nA at most over 1 us away from the clock edges in the frame, 114 nA above it, so the frame met the quiet-current rule that the earlier fixed 1 uA limit would have failed. The frame failed its gear check instead: the bias loop stayed in coarse gear through the whole frame, with the replica 30.06% of VDD from VDD/2 at the first compare (doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md).
+`make dc-ff-hot-quiet` runs one such run at ff_hot, the centre of code 512 (stand-in, extracted core, 40 ns step). It took 1,437 s of CPU, and 1,547 s when it was run again with the same figures. The logic rail drew 820.9 nA in reset and 935.0 nA at most over 1 us away from the clock edges in the frame, 114 nA above it, so the frame met the quiet-current rule that the earlier fixed 1 uA limit would have failed. The frame failed its gear check instead: the bias loop stayed in coarse gear through the whole frame, with the replica 30.06% of VDD from VDD/2 at the first compare (doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md).
 
 ## CPU time of the benches
 
