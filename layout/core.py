@@ -636,14 +636,8 @@ def pack(pins):
                 lane_of[net] = first + len(lanes) - 1
         return first + len(lanes)
 
-    count = left_edge(shared, 0)
-    if apart_twins:
-        count = left_edge(apart_twins, count + 1)
-    for net in crossing:
-        lane_of[net], lane_of[twin_net[net]] = count + 1, count + 2
-        count += 3
-
-    # quiet nets, a twin pair sharing its track where the two spans are apart
+    # quiet nets first, each between VSS shields, a twin pair sharing its track where the two spans are apart;
+    # above them the shared nets and then the twins, whose neighbours stay as in a channel without quiet nets
     quiet = sorted((net for net in spans if net in QUIET), key=lambda net: spans[net][0])
     groups, placed = [], set()
     for net in quiet:
@@ -653,20 +647,31 @@ def pack(pins):
         group = [net, twin] if twin in spans and twin not in placed and apart(spans, net, twin) else [net]
         placed |= set(group)
         groups.append(group)
-    shield_lanes = []
+    shield_lanes, count = [], 0
     for group in groups:
         shield_lanes.append(count)
         for net in group:
             lane_of[net] = count + 1
         count += 2
+    shield_span = None
     if groups:
         shield_lanes.append(count)
         count += 1
         low = min(spans[net][0] for net in quiet) - 1.0
         high = max(max(spans[net][1] for net in quiet) + 1.0, columns["VSS"])
+        # a shield that starts inside a mirrored block runs on over its whole left half, since it would otherwise
+        # lie beside one twin's track and not the other's
+        for left, right in ((comparator_left, comparator_right), (right_x, block_right)):
+            if left < low < right:
+                low = left - 1.0
         shield_span = (low, high)
-    else:
-        shield_span = None
+
+    count = left_edge(shared, count)
+    if apart_twins:
+        count = left_edge(apart_twins, count + 1)
+    for net in crossing:
+        lane_of[net], lane_of[twin_net[net]] = count + 1, count + 2
+        count += 3
     return lane_of, count, spans, (shield_lanes, shield_span)
 
 
