@@ -26,7 +26,7 @@ The schematic estimated 0.5 to 5 fF of wiring on each node of the bias generator
 
 ## Remedy
 
-Not done yet. The layout must keep VB, VMID, SMID and SREP away from the controls, with the columns of the quiet nets between VSS shields instead of in alphabetical order among the controls, and the sampled pair drawn symmetric to CKB and to O1 and O2 so that what remains is common mode. The bias comparator needs more current at VDD/2 at ss_cold, for example an nmos input pair, as the main comparator uses for its MSB.
+The bias comparator now has an nmos pair (doc/notes/bias-comparator-at-half-vdd.md), and it is drawn mirrored with its latch and sampled pair between VSS shields, with the controls and the divider in the top band (doc/notes/bias-block-drawn-mirrored.md). bias_startup has not been rerun on that layout.
 
 ## Runs
 
