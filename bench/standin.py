@@ -183,7 +183,7 @@ def main():
             sys.exit(f"unknown corner: {', '.join(sorted(unknown))}")
     benches = {bench["name"]: bench for bench in config["bench"]}
     chosen = args.bench or list(BENCHES)
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     pending = pending_rows()
     failures = []
 
