@@ -110,8 +110,11 @@ layout: build/layout/core.gds
 	signoff extract signoff/core.toml core
 	$(PYTHON) layout/coupling.py build/extracted/core.spice
 
+# The kit's pycell library writes and removes a file of fixed name in the temporary folder, so two
+# layout builds at once (the sign-off's fault copies) each take a folder of their own.
 build/layout/core.gds: layout/core.py spice/comparator.spice spice/bias_gen.spice spice/core_inv.spice spice/core.spice
-	$(LAYOUT_PYTHON) layout/core.py
+	mkdir -p build/tmp
+	TMPDIR=$(abspath build/tmp) $(LAYOUT_PYTHON) layout/core.py
 
 layout-picture:
 	$(LAYOUT_PYTHON) layout/core.py --png
