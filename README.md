@@ -39,12 +39,12 @@ Figures come from the sign-off runs of `make check`, from the stand-in on the re
 | dc_typical, dc_corners, dc_monotonic, dc_decided, power_typical | 2 LSB, 3 LSB, 0 steps, 100%, 150 nW | no figure on the extracted core: in .ci/run the stand-in's run of codes 288 and 352 failed when DAC_N_5 moved 100.6 ns after its clock edge, a flip-flop state change of the simulator (doc/notes/dac-select-after-edge.md), and the sweep stopped; before the core was drawn into the benches (schematic with wire estimates) the sweep read 0.46 LSB after offset and gain removal, no non-monotonic step, 2.24% of the phase and 180.6 nW | dc_sweep, tt, extracted core, stand-in (bench/standin.py --corner tt in .ci/run on a clean clone); earlier figures: schematic with estimates, stand-in; the kit's model stops the frames at a logic edge at tt and ss_cold |
 | replica_centre, bias_settle | 8% of VDD, 2 ms | not met: nominal runs to 2.6 ms end 31.8% of VDD from VDD/2 at tt and 27.4% at ff_hot, and at ss_cold the bias comparator stops deciding and VB runs to VSS, because the drawn core couples the controls into VB, VMID and the sampled pair (doc/notes/core-coupling-into-bias-loop.md); best on the schematic with estimates 22.9% (tt) | bias_startup, tt, ss_cold, ff_hot, extracted core, stand-in, nominal; the kit's model stops most runs at a logic edge |
 | comparator_noise | 170 uV | 160.75 uV (tt), 162.38 uV (ss_cold), 169.01 uV (ff_hot), met | comparator_noise, .noise estimate, schematic, kit's model |
-| core_decision (core) | 6.25 us | 6.007 us at ss_cold (0.5 LSB at VDD/4, the pmos path), 4.972 us for the MSB; 0.165 us at tt and 0.019 us at ff_hot, met | core_decision, extracted core, kit's model (signoff run signoff/core.toml: SIGNOFF PASS) |
-| bias_decision (core) | 6.25 us | 5.065 us at ss_cold (2 mV at VDD/2 through the sampled pair, LOW falling), 0.187 us at tt and 0.020 us at ff_hot, met; the swapped-input fault misses it | bias_decision, extracted core, kit's model (signoff run signoff/core.toml: SIGNOFF PASS) |
+| core_decision (core) | 6.25 us | 6.009 us at ss_cold (0.5 LSB at VDD/4, the pmos path), 4.973 us for the MSB; 0.165 us at tt and 0.019 us at ff_hot, met | core_decision, extracted core with the mirrored bias block and the 8 pF VMID hold, kit's model (signoff run signoff/core.toml: SIGNOFF PASS) |
+| bias_decision (core) | 6.25 us | 5.073 us at ss_cold (2 mV at VDD/2 through the sampled pair, LOW falling; 4.418 us rising), 0.187 us at tt and 0.020 us at ff_hot, met; the swapped-input fault misses it at every corner | bias_decision, same run |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | 0, 0, 0 ns, 0 ns, 0 | not built | |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (134 devices, 20 ports). The comparator alone decides every bit within 4.45 us (71% of its phase) at ss_cold on the schematic (comparator_timing). The top-plate parasitic is 5.435% at tt (dac_step, schematic), above its 4% target. The two logic blocks, sar_logic and bias_ctrl, draw 109.7 nW from the logic rail at tt against a budget of 100 nW (logic_power, gate netlists, stand-in). Every unmet row is listed with its reason in signoff/pending, which CI prints.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (135 devices, 20 ports, 380.5 x 304.7 um with the 8 pF VMID hold). On its extraction the sampled pair's nodes SREP and SMID carry 26.40 and 26.25 fF of wiring, at most 0.3 fF of it to any switching net (make layout, layout/coupling.py). The comparator alone decides every bit within 4.45 us (71% of its phase) at ss_cold on the schematic (comparator_timing). The top-plate parasitic is 5.435% at tt (dac_step, schematic), above its 4% target. The two logic blocks, sar_logic and bias_ctrl, draw 109.7 nW from the logic rail at tt against a budget of 100 nW (logic_power, gate netlists, stand-in). Every unmet row is listed with its reason in signoff/pending, which CI prints.
 
 ## Running it
 

@@ -180,6 +180,8 @@ CPU times are user and system seconds of one thread. Each row names the run that
 | bias_startup in signoff/adc.toml, 6 samples | kit | extracted core | 3 of 6 stop at 106.25 us, 3 cut at 10 minutes | 6 of 6 stop, at 68.75 us or 106.25 us | 6 of 6 cut at 10 minutes | .ci/run on a clean clone of 62c530b |
 | comparator_noise in signoff/adc.toml | kit | schematic | 46.1 s | 46.6 s | 42.9 s | signoff run signoff/adc.toml |
 | core_decision and DRC, LVS and extraction in signoff/core.toml | kit | extracted core | 565 s in all, 193 s of wall time | | | signoff run signoff/core.toml |
+| core_decision, bias_decision, both faults and DRC, LVS and extraction in signoff/core.toml | kit | extracted core, mirrored bias block, 8 pF VMID hold | 1,061 s in all, 491 s of wall time at three jobs (spec 278 s, faults 212 s) | | | signoff run -j 3 signoff/core.toml |
+| bias_decision, 2 mV of each sign | kit | extracted core, mirrored bias block | 48 to 88 s a corner | | | signoff sim signoff/core.toml bias_decision |
 | comparator_timing | kit | schematic | 46.7 s | 44.6 s | 53.1 s | make comparator-timing |
 | dac_step | kit | schematic | 28.9 s | 24.9 s | 29.0 s | make dac-step |
 | hold_droop | kit | schematic | | | 8 s | make hold-droop |
