@@ -180,12 +180,12 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - D2
      - The bias comparator and its sampled pair are drawn without symmetry. SMID couples 6.1 fF to CKB and SREP none, SREP 6.1 fF to O2 and SMID none, so the pair works with tens of millivolts of offset, and a VMID step of more than about 0.5 mV spends the band through the replica's gain of about 45.
      - blocks replica_centre, bias_settle, and every dc frame on the extracted core
-     - Not yet: the bias comparator, its latch and its sampled pair mirrored about one axis, VSS shields between the quiet nets and every switching net, sampling capacitors sized against what wiring remains, and a VMID hold and refresh within 0.5 mV.
-     - bias_startup, nominal, extracted core, stand-in, 2.6 ms: 31.8% of VDD at tt, 27.4% at ff_hot, no decision at ss_cold (F16). Open.
+     - The bias comparator rebuilt on an nmos pair with a latch lifted from its drains, drawn with its latch and sampled pair mirrored about one axis, each quiet track between VSS shields, and the divider, hold and pumps moved off the bias columns. VMID is held on 8 pF, so that a refresh lands within 0.5 mV (doc/notes/bias-block-drawn-mirrored.md, doc/notes/vmid-hold-drift.md).
+     - make layout (layout/coupling.py on the extraction): SREP and SMID carry 26.40 and 26.25 fF of wiring, at most 0.234 fF to any switching net (SMID to CKB was 6.1 fF); three couplings still differ between the sides by more than 10%: SMID to VREP 0.105 fF against none from SREP to VMID, D1 and D2 to CKP 0.455 and 0.513 fF, and O1 and O2 to the decision latch 1.12 and 3.89 fF, so the 10% limit of the script is not turned on. bias_decision, extracted core, kit's model: 2 mV decided in 5.073 us at ss_cold, 0.187 us at tt, 0.020 us at ff_hot, and the swapped-input fault caught. vmid_refresh, schematic, 8 pF: -0.080, -0.023 and -0.399 mV at tt, ss_cold and ff_hot. bias_startup on the stand-in with the redrawn block: recorded in signoff/pending. Open until replica_centre and bias_settle are met.
    * - D3
      - dc_typical was met on the stand-in before the core was drawn into the benches (0.4627 LSB), and on the extracted core its pending row went back to not yet met, so CI passed with no figure for the main row.
      - a met row can regress unseen
-     - The stand-in treats a row it has once met as binding, so a failed run of its bench fails CI. Not done yet, because on the extracted core the sweep fails its replica check until D2 is repaired.
+     - The stand-in treats a row as binding at every corner that its pending row names after "binding on the stand-in at", so a failed run of its bench fails CI there. dc_typical, dc_corners, dc_monotonic and dc_decided are binding at tt.
      - .ci/run on a clean clone of 33311be: the replica drifted from about 1% to 8.03% of VDD within two frames and the sweep stopped. Open.
    * - D4
      - The frame's quiet-current rule (1 uA on the logic rail) is below the logic's own leakage at ff_hot, where a frame on the kit's model failed it at 1.056 uA.
