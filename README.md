@@ -36,8 +36,8 @@ Figures come from the sign-off runs of `make check`, from the stand-in on the re
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| dc_typical, dc_corners, dc_monotonic, dc_decided, power_typical | 2 LSB, 3 LSB, 0 steps, 100%, 150 nW | no figure on the extracted core: in .ci/run the stand-in's run of codes 288 and 352 failed when DAC_N_5 moved 100.6 ns after its clock edge, a flip-flop state change of the simulator (doc/notes/dac-select-after-edge.md), and the sweep stopped; before the core was drawn into the benches (schematic with wire estimates) the sweep read 0.46 LSB after offset and gain removal, no non-monotonic step, 2.24% of the phase and 180.6 nW | dc_sweep, tt, extracted core, stand-in (bench/standin.py --corner tt in .ci/run on a clean clone); earlier figures: schematic with estimates, stand-in; the kit's model stops the frames at a logic edge at tt and ss_cold |
-| replica_centre, bias_settle | 8% of VDD, 2 ms | not met: nominal runs to 2.6 ms end 31.8% of VDD from VDD/2 at tt and 27.4% at ff_hot, and at ss_cold the bias comparator stops deciding and VB runs to VSS, because the drawn core couples the controls into VB, VMID and the sampled pair (doc/notes/core-coupling-into-bias-loop.md); best on the schematic with estimates 22.9% (tt) | bias_startup, tt, ss_cold, ff_hot, extracted core, stand-in, nominal; the kit's model stops most runs at a logic edge |
+| dc_typical, dc_corners, dc_monotonic, dc_decided, power_typical | 2 LSB, 3 LSB, 0 steps, 100%, 150 nW | 1.782 LSB after offset and gain removal, 0 non-monotonic steps, 2.20% of the phase, met and binding at tt; 193.9 nW, not met. The gain is 1.069, so the end inputs (codes 32 and 992) read 0 and 1023 and set most of the error | dc_sweep, tt, extracted core, stand-in (bench/standin.py --corner tt in .ci/run on a clean clone of 81c945e); ss_cold and ff_hot not run; the kit's model stops or outruns every frame |
+| replica_centre, bias_settle | 8% of VDD, 2 ms | sample 1: 7.939% and 1.113 ms at tt, 7.984% and 1.101 ms at ss_cold, met; 11.35% at ff_hot with the band not held by 2.6 ms; samples 2 to 6 not run | bias_startup, extracted core with the redrawn bias block, stand-in (bench/standin.py --bench bias_startup --samples 1); the kit's model stops or outruns every run |
 | comparator_noise | 170 uV | 160.75 uV (tt), 162.38 uV (ss_cold), 169.01 uV (ff_hot), met | comparator_noise, .noise estimate, schematic, kit's model |
 | core_decision (core) | 6.25 us | 6.009 us at ss_cold (0.5 LSB at VDD/4, the pmos path), 4.973 us for the MSB; 0.165 us at tt and 0.019 us at ff_hot, met | core_decision, extracted core with the mirrored bias block and the 8 pF VMID hold, kit's model (signoff run signoff/core.toml: SIGNOFF PASS) |
 | bias_decision (core) | 6.25 us | 5.073 us at ss_cold (2 mV at VDD/2 through the sampled pair, LOW falling; 4.418 us rising), 0.187 us at tt and 0.020 us at ff_hot, met; the swapped-input fault misses it at every corner | bias_decision, same run |

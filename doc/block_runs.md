@@ -169,6 +169,9 @@ CPU times are user and system seconds of one thread. Each row names the run that
 |---|---|---|---|---|---|---|
 | dc_sweep, 8 runs of a lead-in and two measured frames | stand-in | extracted core | 37,599 s, stopped when a run failed its replica check | not run | not run | .ci/run on a clean clone of 33311be |
 | dc_sweep, same | stand-in | schematic with wire estimates | 27,101 s, every frame | not run | not run | .ci/run on a clean clone, before the core was drawn into the benches |
+| dc_sweep, 8 runs of two frames from the release of reset, 80 ns step | stand-in | extracted core, redrawn bias block, 8 pF VMID hold | 28,759 s, every frame, 1.782 LSB | not run | not run | .ci/run on a clean clone of 81c945e |
+| dc_sweep, codes 32 and 96 (40 ns) and codes 288 and 352 (80 ns) | stand-in | extracted core, redrawn bias block | 3,533 s and 3,433 s, replica 0.55 to 1.21% at each first compare | | | bench/step_study.py |
+| bias_startup, sample 1, ending once the band has held | stand-in | extracted core, redrawn bias block | 1,910 s (ended at 1.8 ms) | 1,685 s (ended at 1.8 ms) | 2,540 s (to 2.6 ms, band not held) | bench/standin.py --bench bias_startup --samples 1 |
 | dc_sweep, one frame | stand-in | extracted core | about 1,570 s | | | the same run, divided by its frames |
 | dc_sweep, codes 32 and 96 from the release of reset, 20 ns step | stand-in | extracted core | 3,251 s | | | bench/step_study.py |
 | dc_sweep, one frame at the centre of code 512 from the release of reset | stand-in | extracted core | 1,746 s (20 ns), 1,619 s (40 ns), 1,429 s (80 ns), 1,558 s (160 ns) | | 1,437 s (40 ns), failed its gear check | bench/step_study.py, make dc-ff-hot-quiet |
@@ -191,6 +194,8 @@ CPU times are user and system seconds of one thread. Each row names the run that
 | logic_power, one frame | stand-in | gate netlists | 1,084 s | | | make logic-power |
 
 On the kit's model no run of dc_sweep or bias_startup ends inside CI, so signoff/adc.toml cuts both benches at 10 minutes a run. With the earlier limits (60 and 30 minutes) `signoff run signoff/adc.toml` took about 57 minutes of the 1 h 47 min 44 s of `.ci/run` on a clean clone of 33311be, beside the stand-in's dc_sweep, which finished last. With the 10-minute cut, the spec check of signoff/adc.toml took 1,353 s and the faults check 98 s (.ci/run on a clean clone of 62c530b, beside the stand-in), and signoff/core.toml's spec check 337 s. In that run each of the stand-in's eight frame runs had taken about 1,230 s of CPU in its first 1,957 s of wall time, while the sign-off shared the cores.
+
+The whole `.ci/run` on a clean clone of 81c945e with an empty HOME took 4,716 s (78.6 minutes): signoff/adc.toml's spec check 1,485 s and faults check 93 s, signoff/core.toml's spec check 429 s and faults check 145 s, all beside the stand-in's dc_sweep, which finished last. For its first 15 minutes two runs outside CI (a stand-in bias_startup and a dc frame study) shared the cores with it.
 
 ## Not run yet
 
