@@ -195,7 +195,7 @@ CPU times are user and system seconds of one thread. Each row names the run that
 
 On the kit's model no run of dc_sweep or bias_startup ends inside CI, so signoff/adc.toml cuts both benches at 10 minutes a run. With the earlier limits (60 and 30 minutes) `signoff run signoff/adc.toml` took about 57 minutes of the 1 h 47 min 44 s of `.ci/run` on a clean clone of 33311be, beside the stand-in's dc_sweep, which finished last. With the 10-minute cut, the spec check of signoff/adc.toml took 1,353 s and the faults check 98 s (.ci/run on a clean clone of 62c530b, beside the stand-in), and signoff/core.toml's spec check 337 s. In that run each of the stand-in's eight frame runs had taken about 1,230 s of CPU in its first 1,957 s of wall time, while the sign-off shared the cores.
 
-The whole `.ci/run` on a clean clone of 81c945e with an empty HOME took 4,716 s (78.6 minutes): signoff/adc.toml's spec check 1,485 s and faults check 93 s, signoff/core.toml's spec check 429 s and faults check 145 s, all beside the stand-in's dc_sweep, which finished last. For its first 15 minutes two runs outside CI (a stand-in bias_startup and a dc frame study) shared the cores with it.
+The whole `.ci/run` on a clean clone of 81c945e with an empty HOME took 4,716 s (78.6 minutes): signoff/adc.toml's spec check 1,485 s and faults check 93 s, signoff/core.toml's spec check 429 s and faults check 145 s, all beside the stand-in's dc_sweep, which finished last. For about its first 13 minutes two runs outside CI (a stand-in bias_startup and a dc frame study) shared the cores with it.
 
 ## Not run yet
 
