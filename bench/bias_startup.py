@@ -24,7 +24,8 @@ DECISION_WINDOW = 6.25e-6
 REFRESH_LEAD = 0.1e-6
 REFRESH_LAG = 0.5e-6
 
-# the step of the dc frame, at which halving it moved no figure of the logic (doc/block_runs.md)
+# the dc frame's step before its study at 80 ns, at which halving it moved no figure of the logic
+# (doc/block_runs.md); the bias bench was not restudied, so it keeps 20 ns
 MAX_STEP = "20n"
 
 

@@ -2,6 +2,7 @@
 import argparse
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -47,6 +48,7 @@ def frame_case(config, corner, step, codes, folder):
     runner.cpu = 0.0
     # frames are judged in order, so a run that fails late still gives its earlier frames
     frames = []
+    leakage = None
     errors = (sweep.FrameError, RawFileError, OSError, KeyError, ValueError)
     try:
         runner.run("frame.sp", folder)
@@ -58,7 +60,7 @@ def frame_case(config, corner, step, codes, folder):
     except errors as error:
         # a frame that fails a later check still shows its logic rail against the rule
         message = str(error)
-        if "leakage" in locals():
+        if leakage is not None:
             try:
                 quiet = sweep.frame_quiet(waves, vddl, len(frames))
                 message += (f" (quiet logic current {quiet * 1e9:.2f} nA against {leakage * 1e9:.2f} nA in reset, "
@@ -74,7 +76,11 @@ def bias_case(config, corner, step, folder):
     env = prepare(config, corner, bench, folder)
     source = (ROOT / "bench" / "bias_startup.py").read_text()
     script = folder / "bias_startup_step.py"
-    script.write_text(source.replace('MAX_STEP = "50n"', f'MAX_STEP = "{step}"').replace(
+    # the study's step goes in place of the bench's own, and a bench without that line is refused
+    stepped, count = re.subn(r'(?m)^MAX_STEP = "[^"]*"$', f'MAX_STEP = "{step}"', source)
+    if count != 1:
+        raise RuntimeError("bench/bias_startup.py has no single MAX_STEP line to set")
+    script.write_text(stepped.replace(
         'ROOT = Path(__file__).resolve().parents[1]', f'ROOT = Path("{ROOT}")'))
     with open(folder / "command.out", "w") as out, open(folder / "command.err", "w") as err:
         process = subprocess.Popen([sys.executable, str(script)], env=env, stdout=out, stderr=err)
