@@ -108,7 +108,7 @@ block-runs: dac-step hold-droop comparator-timing replica-balance vmid-refresh r
 # the documents
 layout: build/layout/core.gds
 	signoff extract signoff/core.toml core
-	$(PYTHON) layout/coupling.py build/extracted/core.spice
+	$(PYTHON) layout/coupling.py --max-difference 10 --floor 0.1 build/extracted/core.spice
 
 # The kit's pycell library writes and removes a file of fixed name in the temporary folder, so two
 # layout builds at once (the sign-off's fault copies) each take a folder of their own.

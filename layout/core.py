@@ -256,9 +256,11 @@ def plain_row(devices, x, well):
     return row
 
 
-def mirrored_row(pairs, central, middle, gap, well):
+def mirrored_row(pairs, central, middle, gap, well, split=False):
     """Pairs outwards from the column region on the axis, the right one of each pair mirrored;
-    shared devices centred on the axis under the columns, with a tap among them."""
+    shared devices centred on the axis under the columns, with a tap among them. With split, the
+    shared devices that come in equal halves put one half each side of the axis, the right one
+    mirrored, and the rest between two taps on the axis."""
     mos = any(left["model"].startswith("sg13_lv") for left, _ in pairs) or central
     row = []
     cursor, last_tap = middle - gap, middle - gap
@@ -279,7 +281,25 @@ def mirrored_row(pairs, central, middle, gap, well):
         place(left, right)
     if mos:
         place("tap", "tap")
-    if central:
+    if central and split:
+        halves_left, alone, left_over = [], [], list(central)
+        while left_over:
+            device = left_over.pop(0)
+            twin = next((other for other in left_over if other["model"] == device["model"]
+                         and other["params"] == device["params"] and other["nets"] == device["nets"]), None)
+            if twin is None:
+                alone.append(device)
+            else:
+                left_over.remove(twin)
+                halves_left.append((device, twin))
+        items = [left for left, _ in halves_left] + ["tap"] + alone + ["tap"] * bool(alone)
+        items += [right for _, right in reversed(halves_left)]
+        flips = [False] * (len(halves_left) + 1 + len(alone) + bool(alone)) + [True] * len(halves_left)
+        x = middle - (sum(item_width(item, well) for item in items) + DEVICE_GAP * (len(items) - 1)) / 2
+        for item, flip in zip(items, flips):
+            row.append((item, x, flip))
+            x += item_width(item, well) + DEVICE_GAP
+    elif central:
         items = central[:len(central) // 2] + ["tap"] + central[len(central) // 2:]
         x = middle - (sum(item_width(item, well) for item in items) + DEVICE_GAP * (len(items) - 1)) / 2
         for item in items:
@@ -426,7 +446,7 @@ comparator_rows = [
 # the bias comparator, its decision latch and its sampled pair are mirrored about an axis of their own,
 # with the replica beside them and the divider, the VMID hold, the pumps and VB's capacitor in the top band
 
-block_names = ("xck.", "xckp.", "xnt", "xnin", "xpr", "xlift", "xstop", "xncross", "xnclr", "xpq", "xnq", "xnlow",
+block_names = ("xckb", "xckp", "xnt", "xnin", "xpr", "xlift", "xstop", "xncross", "xnclr", "xpq", "xnq", "xnlow",
                "xplow", "xnsrep", "xnsmid", "xcsrep", "xcsmid")
 block = [device for device in bias if device["name"][len("bias."):].startswith(block_names)]
 rest = [device for device in bias if device not in block]
@@ -490,8 +510,8 @@ def block_rows(middle):
     return [
         (None, mirrored_row(block_capacitors + block_switches, [], middle, bias_gap, None)),
         ("VB", []),
-        (None, mirrored_row(block_first_n + block_second_n, bias_central_n, middle, bias_gap, None)),
-        ("VSS", mirrored_row(block_p, bias_central_p, middle, bias_gap, "VSS")),
+        (None, mirrored_row(block_first_n + block_second_n, bias_central_n, middle, bias_gap, None, split=True)),
+        ("VSS", mirrored_row(block_p, bias_central_p, middle, bias_gap, "VSS", split=True)),
         (None, []),
     ]
 
@@ -601,7 +621,7 @@ def apart(spans, first, second):
     return spans[first][1] + 1.0 < spans[second][0] or spans[second][1] + 1.0 < spans[first][0]
 
 
-def pack(pins):
+def pack(pins, side):
     """Gives each net of a channel a track, sharing a track between nets whose spans are apart (left-edge packing).
     The twin nets of both mirrored blocks get tracks of their own, a free track away from every other net, and each
     quiet net's track lies between two VSS shield tracks."""
@@ -638,7 +658,11 @@ def pack(pins):
 
     # quiet nets first, each between VSS shields, a twin pair sharing its track where the two spans are apart;
     # above them the shared nets and then the twins, whose neighbours stay as in a channel without quiet nets
-    quiet = sorted((net for net in spans if net in QUIET), key=lambda net: spans[net][0])
+    # The sampled pair takes the quiet track nearest the row. VREP's track runs on past SMID to the replica,
+    # and SMID's stubs would otherwise cross it where SREP's cross nothing of VMID.
+    sampled = {bias_net("SREP"), bias_net("SMID")}
+    quiet = sorted((net for net in spans if net in QUIET),
+                   key=lambda net: ((net in sampled) == (side < 0), spans[net][0]))
     groups, placed = [], set()
     for net in quiet:
         if net in placed:
@@ -669,10 +693,26 @@ def pack(pins):
     count = left_edge(shared, count)
     if apart_twins:
         count = left_edge(apart_twins, count + 1)
+    bias_plus = {bias_net(plus) for plus, _ in BIAS_MIRRORED}
     for net in crossing:
-        lane_of[net], lane_of[twin_net[net]] = count + 1, count + 2
-        count += 3
-    return lane_of, count, spans, (shield_lanes, shield_span)
+        if net not in bias_plus:
+            lane_of[net], lane_of[twin_net[net]] = count + 1, count + 2
+            count += 3
+
+    # Each crossing pair of the bias block lies between two VSS shield tracks, so that both twins have
+    # like neighbours. The stubs of a later pair then cross the earlier pair's two tracks at mirrored places.
+    channel_shields = [(lane, shield_span) for lane in shield_lanes]
+    paired = [net for net in crossing if net in bias_plus]
+    if paired:
+        low = min(spans[name][0] for net in paired for name in (net, twin_net[net])) - 1.0
+        high = max(max(spans[name][1] for net in paired for name in (net, twin_net[net])) + 1.0, columns["VSS"])
+        for net in paired:
+            channel_shields.append((count + 1, (low, high)))
+            lane_of[net], lane_of[twin_net[net]] = count + 2, count + 3
+            count += 3
+        channel_shields.append((count + 1, (low, high)))
+        count += 2
+    return lane_of, count, spans, channel_shields
 
 
 channels, shield_tracks = [], []
@@ -680,16 +720,16 @@ y = 0.0
 for cell, pins, height in band_cells:
     below = [pin for pin in pins if pin[3] < 0]
     above = [pin for pin in pins if pin[3] > 0]
-    lane_of, count, spans, (shield_lanes, shield_span) = pack(below)
+    lane_of, count, spans, channel_shields = pack(below, -1)
     tracks = {net: y + 0.6 + lane * TRACK_PITCH for net, lane in lane_of.items()}
-    shield_tracks.extend((y + 0.6 + lane * TRACK_PITCH, shield_span) for lane in shield_lanes)
+    shield_tracks.extend((y + 0.6 + lane * TRACK_PITCH, span) for lane, span in channel_shields)
     origin = y + 0.6 + count * TRACK_PITCH + 3.2
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, origin)))
     channels.append((tracks, below, origin, spans))
     y = origin + height + 1.0
-    lane_of, count, spans, (shield_lanes, shield_span) = pack(above)
+    lane_of, count, spans, channel_shields = pack(above, +1)
     tracks = {net: y + lane * TRACK_PITCH for net, lane in lane_of.items()}
-    shield_tracks.extend((y + lane * TRACK_PITCH, shield_span) for lane in shield_lanes)
+    shield_tracks.extend((y + lane * TRACK_PITCH, span) for lane, span in channel_shields)
     channels.append((tracks, above, origin, spans))
     y += count * TRACK_PITCH + 1.0
 

@@ -36,14 +36,21 @@ xcsmid SMID VSS cap_cmim w=3.65u l=3.65u $ equal to the vrep side
 
 * bias comparator clock
 * these inverters and every pmos of the comparator and its latch have their n-well at VSS,
-* so they decide before VB has settled
-xck PUMP_PRE CKB VDD VSS VSS core_inv
-xckp CKB CKP VDD VSS VSS core_inv
+* so they decide before VB has settled. Each is the unit inverter split into two halves, one on
+* each side of the comparator's axis, so that CKB and CKP reach both twins alike.
+xckbn1 CKB PUMP_PRE VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ half the unit nmos, a narrower finger is widened at its contacts
+xckbn2 CKB PUMP_PRE VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ other half
+xckbp1 CKB PUMP_PRE VDD VSS sg13_lv_pmos w=3u l=0.5u $ half the unit pmos
+xckbp2 CKB PUMP_PRE VDD VSS sg13_lv_pmos w=3u l=0.5u $ other half
+xckpn1 CKP CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as xckbn1
+xckpn2 CKP CKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as xckbn2
+xckpp1 CKP CKB VDD VSS sg13_lv_pmos w=3u l=0.5u $ as xckbp1
+xckpp2 CKP CKB VDD VSS sg13_lv_pmos w=3u l=0.5u $ as xckbp2
 
 * bias comparator, first stage
 * an nmos pair discharges its precharged drains, since at ss_cold an nmos at vgs = vdd/2 carries
 * about ten times the current of the pmos pair it replaces
-xnt T CKP VSS VSS sg13_lv_nmos w=2u l=0.5u $ tail, well above the pair current at vdd/2
+xnt T CKP VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 $ tail, well above the pair current at vdd/2, two fingers put T on the axis
 xnin1 D1 SREP T VSS sg13_lv_nmos w=6u l=1u ng=2 $ l = 1u carries the most current per fF at ss_cold, 4u took 1.4 us to pull its drain and about 20 fF of drawn wiring down
 xnin2 D2 SMID T VSS sg13_lv_nmos w=6u l=1u ng=2 $ matched to xnin1
 xpr1 D1 CKP VDD VSS sg13_lv_pmos w=0.5u l=0.2u $ precharge, restores the drain within the low phase

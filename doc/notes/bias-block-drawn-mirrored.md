@@ -12,4 +12,4 @@ The extraction of that layout (signoff extract signoff/core.toml, C only) gives 
 | VB | about 281 | about 228 | CKB 1.40, pump nodes about 1.1 each, PUMP_PRE 0.10 | |
 | VMID | about 108 | about 100 | TAP 0.88, fine pump nodes 0.10, MID_TRACK 0.02 | |
 
-Before the redraw SMID took 6.1 fF from CKB, SREP 6.1 fF from O2, VB 6.3 fF from PUMP_PRE and VMID 19.8 fF from the divider's bottom node. The sampling capacitors stay at 20 fF, since the wiring that remains on SREP and SMID is almost all to VSS and adds to them. Two asymmetries remain: the clock inverters sit beside the tail on the axis, so O1 takes 0.92 fF from the comparator's CKB and O2 0.73 fF, and QH carries LOW's port column, so QL and QH differ by 12%. Both act before the lifts start or after the decision.
+Before the redraw SMID took 6.1 fF from CKB, SREP 6.1 fF from O2, VB 6.3 fF from PUMP_PRE and VMID 19.8 fF from the divider's bottom node. The sampling capacitors stay at 20 fF, since the wiring that remains on SREP and SMID is almost all to VSS and adds to them. That drawing still left the clock inverters beside the tail on the axis, so O1 took 0.92 fF from the comparator's CKB and O2 0.73 fF, and three other couplings differed by more than 10% between the twins. Their causes and fix are in doc/notes/bias-pairs-uneven-after-mirroring.md.
