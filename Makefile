@@ -163,7 +163,9 @@ standin-fault: logic partition-model
 	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
 	cp -r $(PARTITION) build/logic $(FAULT_COPY)/build/
 	cd $(FAULT_COPY) && patch -p1 < $(CURDIR)/tests/faults/bias_comparator_swapped.patch
-	$(MAKE) -C $(FAULT_COPY) layout
+	# the GDS alone: bench/standin.py extracts it, and the layout target's pair check would refuse
+	# the swapped wiring before the loop could show it
+	$(MAKE) -C $(FAULT_COPY) build/layout/core.gds
 	cd $(FAULT_COPY) && $(PYTHON) bench/standin.py --corner tt --bench bias_startup --samples 1 > $(CURDIR)/build/standin_fault.log 2>&1; \
 	  echo "stand-in exit $$? on the copy with tests/faults/bias_comparator_swapped.patch"
 	cat build/standin_fault.log

@@ -128,8 +128,13 @@ def figures(waves, vddl):
         raise ValueError("no compare phase resolved in the waveforms")
     vmid_step_mv = largest_step(vmid_refreshes(waves, vddl), float(time[window][0]))
 
+    # the row's figure starts at the last exit from the band, so a held run reads just under the band;
+    # the second half of the window shows the limit cycle alone (printed, gates nothing)
+    steady = time >= time[-1] - WINDOW / 2
+
     return {
         "replica_error_pct": 100 * float(error[window].max()),
+        "replica_steady_pct": 100 * float(error[steady].max()),
         "settle_ms": 1e3 * settled,
         "band_held": float(held),
         "vb0_v": float(np.trapezoid(vb[window], time[window]) / (time[window][-1] - time[window][0])),

@@ -173,6 +173,8 @@ def main():
     parser.add_argument("--threads", type=int, default=os.cpu_count() or 2)
     parser.add_argument("--out", default=str(ROOT / "build" / "standin"))
     parser.add_argument("--samples", type=int, help="run only the first mismatch samples of each row")
+    parser.add_argument("--sample", type=int, action="append",
+                        help="run only these mismatch samples of each row (one run folder each, for spreading them over worktrees)")
     args = parser.parse_args()
 
     config, limits = load_config()
@@ -221,6 +223,8 @@ def main():
                 continue
             count = min(row["samples"], args.samples) if args.samples else row.get("samples")
             seeds = range(1, count + 1) if count else [None]
+            if args.sample and count:
+                seeds = [seed for seed in seeds if seed in args.sample]
             for seed in seeds:
                 runs.setdefault((bench, name, seed), []).append(row)
 

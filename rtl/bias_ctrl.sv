@@ -93,7 +93,16 @@ module bias_ctrl (
     // cell before the share phase begins. divider_phase changes while the precharge phase is low.
     // The divider is on for the whole divider clock, so TAP has left its floating level and settled
     // before MID_TRACK joins it to VMID, and it still holds TAP when MID_TRACK opens.
-    assign DIV_EN = divider_phase;
+    // In coarse gear the divider stays on and MID_TRACK follows every precharge phase. VMID starts
+    // from VSS on its 8 pF hold, and with one refresh a frame it came within 0.4 mV of VDD/2 only
+    // after five frames at ss_cold; every millivolt it still had to go moved the replica's balance
+    // by about 10 mV of VB, so the fine gear chased a moving target through the first millisecond
+    // (doc/notes/vmid-slow-at-start-up.md). GEAR, like divider_phase, changes at the falling edge.
+    logic divider_on;
+
+    sg13g2_or2_1 divider_gate (.A(divider_phase), .B(GEAR), .X(divider_on));
+
+    assign DIV_EN = divider_on;
     assign PUMP_PRE   = precharge;
     assign PAIR_TRACK = share;
 
@@ -101,6 +110,6 @@ module bias_ctrl (
     sg13g2_and3_1 down_fine_gate (.A(share), .B(step_down), .C(fine), .X(PUMP_DOWN_FINE));
     sg13g2_and3_1 up_coarse_gate (.A(share), .B(step_up), .C(GEAR), .X(PUMP_UP_COARSE));
     sg13g2_and3_1 down_coarse_gate (.A(share), .B(step_down), .C(GEAR), .X(PUMP_DOWN_COARSE));
-    sg13g2_and2_1 mid_gate (.A(precharge), .B(divider_phase), .X(MID_TRACK));
+    sg13g2_and2_1 mid_gate (.A(precharge), .B(divider_on), .X(MID_TRACK));
 
 endmodule

@@ -3,9 +3,10 @@
 module tb_bias_ctrl;
 
     localparam real PERIOD       = 12500.0;
-    localparam real CB           = 2.0e-12;
-    localparam real C_FINE       = 10.0e-15;
-    localparam real C_COARSE     = 80.0e-15;
+    localparam real CB           = 3.8e-12;  // xcvb 3.6 pF and the n-wells on VB
+    localparam real C_FINE_UP    = 25.0e-15;  // xcfu, for the small VDD-VB where VB balances high
+    localparam real C_FINE_DOWN  = 10.0e-15;
+    localparam real C_COARSE     = 160.0e-15;
     localparam int  SETTLE_MAX   = 160;
     localparam int  AGREE_COARSE = 32;
 
@@ -134,13 +135,13 @@ module tb_bias_ctrl;
 
     always @(posedge PUMP_UP_FINE) if (RST_N) begin
         if (!charged_up_fine) uncharged_shares++;
-        else move_bulk(1.0, C_FINE);
+        else move_bulk(1.0, C_FINE_UP);
         charged_up_fine <= 1'b0;
     end
 
     always @(posedge PUMP_DOWN_FINE) if (RST_N) begin
         if (!charged_down_fine) uncharged_shares++;
-        else move_bulk(0.0, C_FINE);
+        else move_bulk(0.0, C_FINE_DOWN);
         charged_down_fine <= 1'b0;
     end
 
@@ -158,23 +159,34 @@ module tb_bias_ctrl;
             overlaps++;
     end
 
-    // divider, one phase per 16 clocks
+    // divider: in fine gear one phase per 16 clocks, in the high phase of frame clock 1; in coarse
+    // gear one in the high phase of every clock
     int divider_phases = 0;
     int divider_errors = 0;
     int clock_count = 0;
+    bit coarse_clock = 1'b0;
+    bit coarse_in_frame = 1'b0;
+    bit tracked = 1'b0;
 
     always @(posedge MID_TRACK) begin
         divider_phases++;
-        if (frame_clock != 1 || CLK !== 1'b1) divider_errors++;
+        tracked = 1'b1;
+        if (CLK !== 1'b1 || (frame_clock != 1 && !coarse_clock)) divider_errors++;
     end
 
     always @(posedge CLK) if (RST_N) begin
         clock_count++;
         if (clock_count % 16 == 0) begin
-            if (divider_phases != 1) divider_errors++;
+            if (!coarse_in_frame && divider_phases != 1) divider_errors++;
             divider_phases = 0;
+            coarse_in_frame = 1'b0;
         end
+        coarse_clock = GEAR;
+        coarse_in_frame |= GEAR;
+        tracked = 1'b0;
     end
+
+    always @(negedge CLK) if (RST_N && clock_count > 0 && coarse_clock && !tracked) divider_errors++;
 
     // decisions
     int  decisions = 0;

@@ -93,20 +93,20 @@ xplowb LOWB QL VDD VSS sg13_lv_pmos w=2u l=0.5u $ as xplow
 * fine pump pair
 xnpfu FU PUMP_PRE VDD VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VDD, small for little injection
 xnsfu FU PUMP_UP_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share, same size as the precharge
-xcfu FU VSS cap_cmim w=2.58u l=2.58u $ 10 fF, 1/200 of VB: its slew beats the drift of VMID by 2.5x (doc/notes/bias-loop-not-settling-on-stand-in.md)
+xcfu FU VSS cap_cmim w=4.03u l=4.03u $ 25 fF: VB balances at 0.66 to 0.72 of VDD at ss_cold and ff_hot, where VDD-VB is under half of VB, and 10 fF could not lift VB against its junction current at ff_hot; above 25 fF the loop bench's limit cycle passes 3% of VDD at a balance of 0.1 VDD (doc/notes/replica-band-at-ff-hot.md)
 xnpfd FD PUMP_PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VSS
 xnsfd FD PUMP_DOWN_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share
-xcfd FD VSS cap_cmim w=2.58u l=2.58u $ 10 fF, matched to cfu
+xcfd FD VSS cap_cmim w=2.58u l=2.58u $ 10 fF, 1/380 of VB: a step moves VREP about 0.8% of VDD at ff_hot
 
 * coarse pump pair
-xnpcu CU PUMP_PRE VDD VSS sg13_lv_nmos w=0.5u l=0.13u $ precharge, 80 fF within a few ns
+xnpcu CU PUMP_PRE VDD VSS sg13_lv_nmos w=0.5u l=0.13u $ precharge, 160 fF within a few ns
 xnscu CU PUMP_UP_COARSE VB VSS sg13_lv_nmos w=0.5u l=0.13u $ share
-xccu CU VSS cap_cmim w=7.3u l=7.3u $ 80 fF, 1/25 of VB
+xccu CU VSS cap_cmim w=10.3u l=10.3u $ 160 fF, 1/24 of VB, so the coarse gear crosses the start-up range as fast as on 2 pF
 xnpcd CD PUMP_PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ precharge to VSS
 xnscd CD PUMP_DOWN_COARSE VB VSS sg13_lv_nmos w=0.5u l=0.13u $ share
-xccd CD VSS cap_cmim w=7.3u l=7.3u $ 80 fF, matched to ccu
+xccd CD VSS cap_cmim w=10.3u l=10.3u $ 160 fF, matched to ccu
 
 * vb decoupling
-xcvb VB VSS cap_cmim w=34.6u l=34.6u $ 1.8 pF, the n-wells on VB bring CB to about 2 pF
+xcvb VB VSS cap_cmim w=49u l=49u $ 3.6 pF, the n-wells on VB bring CB to about 3.8 pF: half the fine step and half the junction drift a clock of 2 pF
 
 .ends bias_gen

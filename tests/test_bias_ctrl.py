@@ -14,8 +14,18 @@ NETLIST = ROOT / "build" / "logic" / "bias_ctrl.v"
 SPICE_NETLIST = ROOT / "build" / "logic" / "bias_ctrl.spice"
 DEVICE_BUDGET = 700
 
-# step ratio of the coarse pump, 80 fF into 2 pF
-COARSE_RATIO = 80.0 / 2080.0
+# step ratio of the coarse pump, 160 fF into 3.8 pF
+COARSE_RATIO = 160.0 / 3960.0
+
+# the fine pump's steps at VB = VDD/2, 25 fF up and 10 fF down into 3.8 pF, in units of VDD
+FINE_UP = 0.5 * 25.0 / 3825.0
+FINE_SLEW = 0.5 * 10.0 / 3810.0
+
+# the gear-slip cases wander at 0.9 of the down step. Runs of 16 to 31 agreeing decisions come only
+# in a narrow band of wander: at gain 2 and tau 0.62 us the intact controller holds its band from
+# 0.85 to 0.95 of the step and the broken one fails there, found by stepping the wander by 0.05 of
+# the step (0.002 of VDD a clock, 0.80 of the step, with 10 fF each way on the earlier 2 pF)
+SLIP_DRIFT = f"+drift={0.9 * FINE_SLEW:.5f}"
 
 # replica time constants in us, with 0.62 (tt) and 34.8 (ss_cold) from bench/replica_step.sp with the
 # eight-unit replica; the loop settles without a coarse limit cycle at each of them
@@ -85,14 +95,14 @@ def test_coarse_steps_until_first_reversal(bench, vb0):
 def test_final_bulk_near_balance(bench):
     result, figures = run(bench, *loop(5, 0.5, 0))
     assert passes(result, figures), result.stdout
-    fine_step = 0.5 * 10.0 / 2010.0
-    assert abs(float(figures["final_vb"]) - 0.5) <= 2 * fine_step
+    assert abs(float(figures["final_vb"]) - 0.5) <= 2 * FINE_UP
 
 
-# Listed miss (tests/misses.md): written for the 5 fF fine pump, with which one unit cycled through
-# the coarse gear. With the 10 fF pump the loop misses the 160-clock settle at 0.55 without a coarse
-# step in the window, and settles at 0.72, so the assertions below fail; the case stays as written.
-@pytest.mark.xfail(reason="listed miss: with the 10 fF fine pump a one-unit replica no longer cycles through the coarse gear",
+# Listed miss (tests/misses.md): written for the 5 fF fine pump on 2 pF, with which one unit cycled
+# through the coarse gear. With 25 fF up and 10 fF down on 3.8 pF the one-unit loop misses its band
+# at both balance points without a coarse step in the window, so the last assertion fails; the case
+# stays as written.
+@pytest.mark.xfail(reason="listed miss: with 25 fF up and 10 fF down on 3.8 pF a one-unit replica misses its band without the coarse gear",
                    strict=False)
 @pytest.mark.parametrize("vb0", [0.55, 0.72])
 def test_single_unit_replica_cycles_at_ss_cold(bench, vb0):
@@ -115,7 +125,7 @@ def test_loop_tracks_a_wandering_balance_point(bench, gain):
 
 
 def test_intact_controller_passes_the_wandering_case(bench):
-    result, figures = run(bench, *loop(2, 0.5, 0.62), "+drift=0.002")
+    result, figures = run(bench, *loop(2, 0.5, 0.62), SLIP_DRIFT)
     assert passes(result, figures), result.stdout
     assert int(figures["coarse_violations"]) == 0
 
@@ -143,7 +153,7 @@ def test_missing_or_garbled_argument_fails(bench, arguments):
 # The gear slip needs runs of 16 to 31 agreeing decisions after the first reversal, which only a
 # balance point that wanders at about the fine pump's slew gives (the intact controller passes it).
 @pytest.mark.parametrize("original, broken, figure, arguments", [
-    ("frame_end & quiet_now & quiet", "frame_end & quiet_now", "coarse_violations", loop(2, 0.5, 0.62) + ["+drift=0.002"]),
+    ("frame_end & quiet_now & quiet", "frame_end & quiet_now", "coarse_violations", loop(2, 0.5, 0.62) + [SLIP_DRIFT]),
     ("assign PUMP_PRE   = precharge;", "assign PUMP_PRE   = clock;", "overlaps", loop(2, 0.1, 4)),
     (".D(~FRAME_START)", ".D(FRAME_START)", "divider_errors", loop(2, 0.5, 1)),
 ])
