@@ -93,7 +93,7 @@ xplowb LOWB QL VDD VSS sg13_lv_pmos w=2u l=0.5u $ as xplow
 * fine pump pair
 xnpfu FU PUMP_PRE VDD VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VDD, small for little injection
 xnsfu FU PUMP_UP_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share, same size as the precharge
-xcfu FU VSS cap_cmim w=4.03u l=4.03u $ 25 fF: VB balances at 0.66 to 0.72 of VDD at ss_cold and ff_hot, where VDD-VB is under half of VB, and 10 fF could not lift VB against its junction current at ff_hot; above 25 fF the loop bench's limit cycle passes 3% of VDD at a balance of 0.1 VDD (doc/notes/replica-band-at-ff-hot.md)
+xcfu FU VSS cap_cmim w=4.03u l=4.03u $ 25 fF: VB balances at 0.66 to 0.72 of VDD at ss_cold and ff_hot, where VDD-VB is under half of VB, and 10 fF could not lift VB against its junction current at ff_hot; the loop bench failed with 30 fF at a balance of 0.1 VDD and gain 5 (doc/notes/replica-band-at-ff-hot.md, doc/block_runs.md)
 xnpfd FD PUMP_PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ precharge to VSS
 xnsfd FD PUMP_DOWN_FINE VB VSS sg13_lv_nmos w=0.3u l=0.13u $ share
 xcfd FD VSS cap_cmim w=2.58u l=2.58u $ 10 fF, 1/380 of VB: a step moves VREP about 0.8% of VDD at ff_hot

@@ -39,12 +39,12 @@ Figures come from the sign-off runs of `make check`, from the stand-in on the re
 | dc_typical, dc_corners, dc_monotonic, dc_decided, power_typical | 2 LSB, 3 LSB, 0 steps, 100%, 150 nW | 1.782 LSB after offset and gain removal, 0 non-monotonic steps, 2.20% of the phase, met and binding at tt; 193.9 nW, not met. The gain is 1.069, so the end inputs (codes 32 and 992) read 0 and 1023 and set most of the error | dc_sweep, tt, extracted core, stand-in (bench/standin.py --corner tt in .ci/run on a clean clone of 81c945e); ss_cold and ff_hot not run; the kit's model stops or outruns every frame |
 | replica_centre, bias_settle | 8% of VDD, 2 ms | sample 1: 7.939% and 1.113 ms at tt, 7.984% and 1.101 ms at ss_cold, met; 11.35% at ff_hot with the band not held by 2.6 ms; samples 2 to 6 not run | bias_startup, extracted core with the redrawn bias block, stand-in (bench/standin.py --bench bias_startup --samples 1); the kit's model stops or outruns every run |
 | comparator_noise | 170 uV | 160.75 uV (tt), 162.38 uV (ss_cold), 169.01 uV (ff_hot), met | comparator_noise, .noise estimate, schematic, kit's model |
-| core_decision (core) | 6.25 us | 6.009 us at ss_cold (0.5 LSB at VDD/4, the pmos path), 4.973 us for the MSB; 0.165 us at tt and 0.019 us at ff_hot, met | core_decision, extracted core with the mirrored bias block and the 8 pF VMID hold, kit's model (signoff run signoff/core.toml: SIGNOFF PASS) |
-| bias_decision (core) | 6.25 us | 5.073 us at ss_cold (2 mV at VDD/2 through the sampled pair, LOW falling; 4.418 us rising), 0.187 us at tt and 0.020 us at ff_hot, met; the swapped-input fault misses it at every corner | bias_decision, same run |
+| core_decision (core) | 6.25 us | 6.046 us at ss_cold (0.5 LSB at VDD/4, the pmos path), 4.997 us for the MSB; 0.165 us at tt and 0.019 us at ff_hot, met | core_decision, extracted core with the mirrored bias block, VB on 3.8 pF, kit's model (signoff run signoff/core.toml at 5af57fa: SIGNOFF PASS) |
+| bias_decision (core) | 6.25 us | 5.418 us at ss_cold (2 mV at VDD/2 through the sampled pair, LOW falling; 4.719 us rising), 0.200 us at tt and 0.022 us at ff_hot, met; the swapped-input fault misses it at every corner | bias_decision, same run |
 | model_sndr, model_agreement | 54 dB, 1 LSB | not built | |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | 0, 0, 0 ns, 0 ns, 0 | not built | |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (135 devices, 20 ports, 380.5 x 304.7 um with the 8 pF VMID hold). On its extraction the sampled pair's nodes SREP and SMID carry 26.40 and 26.25 fF of wiring, at most 0.3 fF of it to any switching net (make layout, layout/coupling.py). The comparator alone decides every bit within 4.45 us (71% of its phase) at ss_cold on the schematic (comparator_timing). The top-plate parasitic is 5.435% at tt (dac_step, schematic), above its 4% target. The two logic blocks, sar_logic and bias_ctrl, draw 109.7 nW from the logic rail at tt against a budget of 100 nW (logic_power, gate netlists, stand-in). Every unmet row is listed with its reason in signoff/pending, which CI prints.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (139 devices, 20 ports, 402.3 x 308.7 um with the 8 pF VMID hold and VB's 3.6 pF; signoff run signoff/core.toml at 5af57fa). On its extraction the sampled pair's nodes SREP and SMID carry 25.04 and 25.08 fF of wiring, at most 0.234 fF of it to any switching net, and every coupling of the bias comparator's mirrored pairs above 0.1 fF is within 3.1% of its twin, against the layout target's limit of 10% (make layout, layout/coupling.py). The comparator alone decides every bit within 4.45 us (71% of its phase) at ss_cold on the schematic (comparator_timing). The top-plate parasitic is 5.435% at tt (dac_step, schematic), above its 4% target. The two logic blocks, sar_logic and bias_ctrl, draw 109.7 nW from the logic rail at tt against a budget of 100 nW (logic_power, gate netlists, stand-in). Every unmet row is listed with its reason in signoff/pending, which CI prints.
 
 ## Running it
 

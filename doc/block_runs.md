@@ -125,18 +125,20 @@ With the divider on for one phase and xnmid at 0.3u/0.5u the same bench gave a k
 
 ## Bias control loop
 
-`make bias-ctrl-loop` runs the Icarus bench rtl/tb_bias_ctrl.sv under pytest. It closes the loop through a real-number replica, VREP = VDD/2 - gain (VB - VB0), with a first-order lag of time constant tau, and fails on a coarse step after the first reversal that 32 agreeing decisions did not precede and on any overlap of a precharge and a share enable. Each case ran 600 clocks with a band of 3% of VDD, on the RTL, with the 10 fF fine pump (step 1/200) and the coarse 80 fF. Every case below passed.
+`make bias-ctrl-loop` runs the Icarus bench rtl/tb_bias_ctrl.sv under pytest. It closes the loop through a real-number replica, VREP = VDD/2 - gain (VB - VB0), with a first-order lag of time constant tau, and fails on a coarse step after the first reversal that 32 agreeing decisions did not precede, on any overlap of a precharge and a share enable, and on a divider phase out of its place (frame clock 1 in fine gear, every clock in coarse gear). Each case ran 600 clocks with a band of 3% of VDD, on the RTL, with VB on 3.8 pF, the fine pump at 25 fF up and 10 fF down and the coarse pair at 160 fF. Every case below passed.
 
 | Gain | VB0 (of VDD) | tau 1 us: clocks to settle / worst % | tau 4 us | tau 10 us |
 |---|---|---|---|---|
-| 2 | 0.1 | 3 / 0.89 | 3 / 0.78 | 49 / 0.65 |
-| 2 | 0.5 | 17 / 0.25 | 18 / 0.15 | 24 / 0.19 |
-| 2 | 0.9 | 56 / 0.89 | 56 / 0.78 | 56 / 0.65 |
-| 5 | 0.1 | 13 / 2.23 | 13 / 1.95 | 51 / 1.62 |
-| 5 | 0.5 | 19 / 0.63 | 18 / 0.38 | 28 / 0.47 |
-| 5 | 0.9 | 58 / 2.22 | 58 / 1.95 | 58 / 1.62 |
+| 2 | 0.1 | 8 / 1.17 | 8 / 1.10 | 52 / 1.01 |
+| 2 | 0.5 | 17 / 0.65 | 25 / 0.46 | 26 / 0.70 |
+| 2 | 0.9 | 53 / 0.47 | 53 / 0.34 | 54 / 0.26 |
+| 5 | 0.1 | 39 / 2.93 | 39 / 2.75 | 54 / 2.53 |
+| 5 | 0.5 | 17 / 1.62 | 32 / 1.15 | 33 / 1.75 |
+| 5 | 0.9 | 55 / 1.17 | 55 / 0.86 | 56 / 0.64 |
 
-At the measured time constants of the eight-unit replica (0.026 us at ff_hot, 0.62 us at tt, 34.8 us at ss_cold) the loop settles in 3 to 80 clocks with a worst error of 2.49% of VDD and no coarse step in the window. With a balance point that wanders in a triangle at 0.00094 VDD a clock (the drift that VB had to follow on the stand-in at tt), it settles in 20 clocks with a worst error of 1.77% (gain 5) and 2.47% (gain 7) and a longest run of 3 agreeing decisions. With the 5 fF pump the one-unit replica (121 us at ss_cold) cycled through the coarse gear; with the 10 fF pump it misses the settle at VB0 = 0.55 VDD and settles at 0.72 VDD, so that case is a listed miss (tests/misses.md).
+At the measured time constants of the eight-unit replica (0.026 us at ff_hot, 0.62 us at tt, 34.8 us at ss_cold) the loop settles in 8 to 84 clocks with a worst error of 2.94% of VDD and no coarse step in the window. With a balance point that wanders in a triangle at 0.00094 VDD a clock (the drift that VB had to follow on the stand-in at tt before VMID was held on 8 pF), it settles in 19 and 20 clocks with a worst error of 2.04% (gain 5) and 2.85% (gain 7) and a longest run of 11 agreeing decisions. At gain 5 and VB0 = 0.1 VDD the up capacitor is bounded: with 30 fF that balance point failed at every tau (worst 3.04 to 3.49% of VDD, or 179 clocks to settle at 34.8 us), and with 24 fF the case at 34.8 us took 183 clocks against 160, so the bound is not smooth and 25 fF is the largest size that passed every case (copies of the bench with the other sizes). The one-unit replica (121 us at ss_cold) misses its band without cycling through the coarse gear, so its case is a listed miss (tests/misses.md).
+
+With 10 fF each way on 2 pF (the design before VB's hold was enlarged) the same table read 3 to 80 clocks and at most 2.49% at the measured time constants.
 
 ## Whole converter on the stand-in
 
