@@ -49,19 +49,20 @@ test: logic
 signoff: logic
 	signoff run signoff/adc.toml
 
-# The stand-in's dc_sweep at tt runs beside the two sign-off runs, whose long kit-model runs leave
-# cores idle; its report follows theirs, and any of the three failing fails the check. The stand-in's
-# bias_startup (six samples, about 13,000 s of CPU at tt while the loop does not settle) is left to
-# make standin, because with it CI would pass its time limit.
+# The stand-in's dc_sweep at tt and its bias_startup at tt on the first mismatch sample run beside
+# the two sign-off runs, whose long kit-model runs leave cores idle; its report follows theirs, and
+# any of the three failing fails the check. The other 17 bias_startup runs (about 800 to 1,500 s of
+# CPU each) are left to make standin, because with them CI would pass its time limit.
+STANDIN_CHECK := --corner tt --bench dc_sweep --bench bias_startup --sample 1
 check: test partition-model layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p build
-	$(PYTHON) bench/standin.py --corner tt --bench dc_sweep > build/standin.log 2>&1 & standin=$$!; \
+	$(PYTHON) bench/standin.py $(STANDIN_CHECK) > build/standin.log 2>&1 & standin=$$!; \
 	  signoff run signoff/adc.toml; adc=$$?; \
 	  signoff run signoff/core.toml; core=$$?; \
 	  wait $$standin; status=$$?; \
-	  echo "stand-in at tt (bench/standin.py --corner tt --bench dc_sweep):"; cat build/standin.log; \
+	  echo "stand-in at tt (bench/standin.py $(STANDIN_CHECK)):"; cat build/standin.log; \
 	  echo "signoff/adc.toml exit $$adc, signoff/core.toml exit $$core, stand-in exit $$status"; \
 	  test $$adc = 0 && test $$core = 0 && test $$status = 0
 

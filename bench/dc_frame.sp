@@ -41,7 +41,12 @@ vhold hold 0 {vb0}
 shold hold xadc.vb release 0 hold_switch
 vrelease release 0 pwl(0 1 4u 1 4.01u 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
-.ic v(xadc.vmid)={vdd/2}
+* VMID is held at VDD/2 by a second such switch, released with VB's. An .ic alone was lost at
+* ff_hot, where the operating point at zero supply fell back to a transient operating point: VMID
+* started at 5 mV, and the loop spent the whole first frame in coarse gear pulling it up
+* (doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md).
+vmidhold midhold 0 {vdd/2}
+smidhold midhold xadc.vmid release 0 hold_switch
 
 .save v(vdd) v(vddl) v(clks) i(vdd) i(vddl) i(vclk) v(done)
 .save v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)

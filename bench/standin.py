@@ -238,14 +238,14 @@ def main():
         threads = share if bench == "dc_sweep" else 1
         return run_command(config, benches[bench], corners[name], seed, folder, threads)
 
-    outcomes = {}
-    with ThreadPoolExecutor(max_workers=len(sweeps) or 1) as pool:
-        futures = {key: pool.submit(one, key) for key in sweeps}
-        outcomes.update({key: future.result() for key, future in futures.items()})
+    # the other runs start beside the sweeps, so that a short list of them (the one bias_startup run
+    # of make check) adds only its share of the cores to the wall time, not a run of its own after
     others = [key for key in runs if key[0] != "dc_sweep"]
-    with ThreadPoolExecutor(max_workers=args.threads) as pool:
-        futures = {key: pool.submit(one, key) for key in others}
-        outcomes.update({key: future.result() for key, future in futures.items()})
+    with ThreadPoolExecutor(max_workers=len(sweeps) or 1) as sweep_pool, \
+            ThreadPoolExecutor(max_workers=args.threads) as other_pool:
+        futures = {key: sweep_pool.submit(one, key) for key in sweeps}
+        futures.update({key: other_pool.submit(one, key) for key in others})
+        outcomes = {key: future.result() for key, future in futures.items()}
 
     # each figure against its row
     for (bench, name, seed), (code, values) in sorted(outcomes.items(), key=lambda item: str(item[0])):

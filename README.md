@@ -37,7 +37,7 @@ Figures come from the sign-off runs of `make check`, from the stand-in on the re
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
 | dc_typical, dc_corners, dc_monotonic, dc_decided, power_typical | 2 LSB, 3 LSB, 0 steps, 100%, 150 nW | 1.782 LSB after offset and gain removal, 0 non-monotonic steps, 2.20% of the phase, met and binding at tt; 193.9 nW, not met. The gain is 1.069, so the end inputs (codes 32 and 992) read 0 and 1023 and set most of the error | dc_sweep, tt, extracted core, stand-in (bench/standin.py --corner tt in .ci/run on a clean clone of 81c945e); ss_cold and ff_hot not run; the kit's model stops or outruns every frame |
-| replica_centre, bias_settle | 8% of VDD, 2 ms | sample 1: 7.939% and 1.113 ms at tt, 7.984% and 1.101 ms at ss_cold, met; 11.35% at ff_hot with the band not held by 2.6 ms; samples 2 to 6 not run | bias_startup, extracted core with the redrawn bias block, stand-in (bench/standin.py --bench bias_startup --samples 1); the kit's model stops or outruns every run |
+| replica_centre, bias_settle | 8% of VDD, 2 ms | met and binding at tt, ss_cold and ff_hot on mismatch samples 1 to 6: the band held in every run, settling in 0.153 to 0.239 ms at tt, 0.675 to 0.713 ms at ss_cold and 0.263 to 0.350 ms at ff_hot; replica_error_pct reads 7.86 to 8.00% (the widest distance after the last band exit, so a held run reads just under 8), and over the window's second half the replica sat at most 3.09 to 4.09% from VDD/2 at tt, 3.14 to 5.21% at ss_cold and 4.27 to 6.93% at ff_hot | bias_startup, extracted core, design 5af57fa, stand-in (bench/standin.py --corner C --bench bias_startup --sample N; make check runs tt sample 1); the kit's model stops or outruns every run |
 | comparator_noise | 170 uV | 160.75 uV (tt), 162.38 uV (ss_cold), 169.01 uV (ff_hot), met | comparator_noise, .noise estimate, schematic, kit's model |
 | core_decision (core) | 6.25 us | 6.046 us at ss_cold (0.5 LSB at VDD/4, the pmos path), 4.997 us for the MSB; 0.165 us at tt and 0.019 us at ff_hot, met | core_decision, extracted core with the mirrored bias block, VB on 3.8 pF, kit's model (signoff run signoff/core.toml at 5af57fa: SIGNOFF PASS) |
 | bias_decision (core) | 6.25 us | 5.418 us at ss_cold (2 mV at VDD/2 through the sampled pair, LOW falling; 4.719 us rising), 0.200 us at tt and 0.022 us at ff_hot, met; the swapped-input fault misses it at every corner | bias_decision, same run |
@@ -53,13 +53,14 @@ On a fresh machine with the tools of the project's machine image (ngspice, Yosys
 ```
 make adc      # synthesizes the logic and runs the whole converter at tt on the stand-in, printing its codes and figures
 make check    # synthesizes the logic, draws the core, runs the tests, prints signoff/pending, runs the sign-off
-              # of signoff/adc.toml and signoff/core.toml, with the stand-in's dc_sweep at tt beside them
+              # of signoff/adc.toml and signoff/core.toml, with the stand-in's dc_sweep at tt and its
+              # bias_startup at tt on mismatch sample 1 beside them
 make standin  # the stand-in at every corner and mismatch sample of the locked rows, about 15 CPU-hours
 make logic-power    # sar_logic and bias_ctrl on the logic rail over one frame at tt, on the stand-in
 make standin-fault  # the stand-in's bias_startup at tt on a copy carrying tests/faults/bias_comparator_swapped.patch
 ```
 
-`.ci/run` installs the Debian and Python packages that these commands use (make, patch, numpy, scipy, pytest, matplotlib) and then runs `make check`, which fails when the stand-in fails. CI runs the stand-in's dc_sweep at tt only; `make standin` runs bias_startup and the other corners on it. The stand-in needs openvaf-r to build the rebuilt partition model, and the layout script needs the klayout Python module ($PYTHON_EXE).
+`.ci/run` installs the Debian and Python packages that these commands use (make, patch, numpy, scipy, pytest, matplotlib) and then runs `make check`, which fails when the stand-in fails. CI runs the stand-in's dc_sweep at tt and its bias_startup at tt on mismatch sample 1; `make standin` runs the other bias_startup samples and corners and dc_sweep at ss_cold and ff_hot. The stand-in needs openvaf-r to build the rebuilt partition model, and the layout script needs the klayout Python module ($PYTHON_EXE).
 
 ## Sign-off
 

@@ -173,7 +173,8 @@ CPU times are user and system seconds of one thread. Each row names the run that
 | dc_sweep, same | stand-in | schematic with wire estimates | 27,101 s, every frame | not run | not run | .ci/run on a clean clone, before the core was drawn into the benches |
 | dc_sweep, 8 runs of two frames from the release of reset, 80 ns step | stand-in | extracted core, redrawn bias block, 8 pF VMID hold | 28,759 s, every frame, 1.782 LSB | not run | not run | .ci/run on a clean clone of 81c945e |
 | dc_sweep, codes 32 and 96 (40 ns) and codes 288 and 352 (80 ns) | stand-in | extracted core, redrawn bias block | 3,533 s and 3,433 s, replica 0.55 to 1.21% at each first compare | | | bench/step_study.py |
-| bias_startup, sample 1, ending once the band has held | stand-in | extracted core, redrawn bias block | 1,910 s (ended at 1.8 ms) | 1,685 s (ended at 1.8 ms) | 2,540 s (to 2.6 ms, band not held) | bench/standin.py --bench bias_startup --samples 1 |
+| bias_startup, sample 1, ending once the band has held | stand-in | extracted core, redrawn bias block, VB on 2 pF | 1,910 s (ended at 1.8 ms) | 1,685 s (ended at 1.8 ms) | 2,540 s (to 2.6 ms, band not held) | bench/standin.py --bench bias_startup --samples 1 |
+| bias_startup, samples 1 to 6, ending once the band has held | stand-in | extracted core, design 5af57fa (VB on 3.8 pF, 25 fF up and 10 fF down pump) | 826, 1,058, 946, 940, 953 and 1,063 s, every band held (ended at 0.8 to 0.9 ms) | 1,246, not recorded, not recorded, 1,299, 926 and 1,384 s, every band held (ended at 1.3 to 1.4 ms) | 881, not recorded, not recorded, 991, 1,073 and 1,032 s, every band held (ended at 0.9 to 1.0 ms) | bench/standin.py --corner C --bench bias_startup --sample N --threads 1, one run at a time a worktree |
 | dc_sweep, one frame | stand-in | extracted core | about 1,570 s | | | the same run, divided by its frames |
 | dc_sweep, codes 32 and 96 from the release of reset, 20 ns step | stand-in | extracted core | 3,251 s | | | bench/step_study.py |
 | dc_sweep, one frame at the centre of code 512 from the release of reset | stand-in | extracted core | 1,746 s (20 ns), 1,619 s (40 ns), 1,429 s (80 ns), 1,558 s (160 ns) | | 1,437 s (40 ns), failed its gear check | bench/step_study.py, make dc-ff-hot-quiet |
@@ -186,6 +187,7 @@ CPU times are user and system seconds of one thread. Each row names the run that
 | comparator_noise in signoff/adc.toml | kit | schematic | 46.1 s | 46.6 s | 42.9 s | signoff run signoff/adc.toml |
 | core_decision and DRC, LVS and extraction in signoff/core.toml | kit | extracted core | 565 s in all, 193 s of wall time | | | signoff run signoff/core.toml |
 | core_decision, bias_decision, both faults and DRC, LVS and extraction in signoff/core.toml | kit | extracted core, mirrored bias block, 8 pF VMID hold | 1,061 s in all, 491 s of wall time at three jobs (spec 278 s, faults 212 s) | | | signoff run -j 3 signoff/core.toml |
+| core_decision, bias_decision, both faults and DRC, LVS and extraction in signoff/core.toml | kit | extracted core, design 5af57fa | 968 s of user CPU in all; spec check 892 s, DRC 255 s and faults check 226 s of wall time | | | signoff run signoff/core.toml at 5af57fa |
 | bias_decision, 2 mV of each sign | kit | extracted core, mirrored bias block | 48 to 88 s a corner | | | signoff sim signoff/core.toml bias_decision |
 | comparator_timing | kit | schematic | 46.7 s | 44.6 s | 53.1 s | make comparator-timing |
 | dac_step | kit | schematic | 28.9 s | 24.9 s | 29.0 s | make dac-step |
