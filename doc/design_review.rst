@@ -181,17 +181,17 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The bias comparator and its sampled pair are drawn without symmetry. SMID couples 6.1 fF to CKB and SREP none, SREP 6.1 fF to O2 and SMID none, so the pair works with tens of millivolts of offset, and a VMID step of more than about 0.5 mV spends the band through the replica's gain of about 45.
      - blocks replica_centre, bias_settle, and every dc frame on the extracted core
      - The bias comparator rebuilt on an nmos pair with a latch lifted from its drains, drawn with its latch and sampled pair mirrored about one axis, each quiet track between VSS shields, and the divider, hold and pumps moved off the bias columns. VMID is held on 8 pF, so that a refresh lands within 0.5 mV (doc/notes/bias-block-drawn-mirrored.md, doc/notes/vmid-hold-drift.md).
-     - make layout (layout/coupling.py on the extraction, design 5af57fa): SREP and SMID carry 25.04 and 25.08 fF of wiring, at most 0.234 fF to any switching net (SMID to CKB was 6.1 fF), and every coupling of the bias comparator's mirrored pairs above 0.1 fF is within 3.1% of its twin, so the script's 10% limit is on. bias_decision, extracted core, kit's model (signoff run signoff/core.toml at 5af57fa): 2 mV decided in 5.418 us at ss_cold, 0.200 us at tt, 0.022 us at ff_hot, and the swapped-input fault caught at every corner. vmid_refresh, schematic, 8 pF: -0.080, -0.023 and -0.399 mV at tt, ss_cold and ff_hot. bias_startup, extracted core, stand-in, with VB on 3.8 pF, a 25 fF up and 10 fF down fine pump and VMID tracked through the coarse gear: the band held on all 18 runs (tt, ss_cold and ff_hot, samples 1 to 6), settling in 0.153 to 0.713 ms, the replica at most 6.93% from VDD/2 over the window's second half, VMID's refresh steps at most 0.46 mV (ff_hot sample 6) (bench/standin.py --corner C --bench bias_startup --sample N; figures in signoff/pending). Closed.
+     - make layout (layout/coupling.py on the extraction, design 5af57fa): SREP and SMID carry 25.04 and 25.08 fF of wiring, at most 0.234 fF to any switching net (SMID to CKB was 6.1 fF), and every coupling of the bias comparator's mirrored pairs above 0.1 fF is within 3.1% of its twin, so the script's 10% limit is on. bias_decision, extracted core, kit's model (signoff run signoff/core.toml at 5af57fa): 2 mV decided in 5.418 us at ss_cold, 0.200 us at tt, 0.022 us at ff_hot, and the swapped-input fault caught at every corner. vmid_refresh, schematic, 8 pF: -0.080, -0.023 and -0.399 mV at tt, ss_cold and ff_hot. bias_startup, extracted core, stand-in, with VB on 3.8 pF, a 25 fF up and 10 fF down fine pump and VMID tracked through the coarse gear: the band held on all 18 runs (tt, ss_cold and ff_hot, samples 1 to 6), settling in 0.153 to 0.713 ms, the replica at most 6.93% from VDD/2 over the window's second half, VMID's refresh steps at most 0.46 mV (ff_hot sample 6) (bench/standin.py --corner C --bench bias_startup --sample N; figures in signoff/pending). make standin-fault: on a copy with the bias comparator's inputs swapped the replica missed at 48.98% of VDD (tt, sample 1), so the fault is caught on the stand-in too. Closed.
    * - D3
      - dc_typical was met on the stand-in before the core was drawn into the benches (0.4627 LSB), and on the extracted core its pending row went back to not yet met, so CI passed with no figure for the main row.
      - a met row can regress unseen
      - The stand-in treats a row as binding at every corner that its pending row names after "binding on the stand-in at", so a failed run of its bench fails CI there. dc_typical, dc_corners, dc_monotonic and dc_decided are binding at tt.
-     - .ci/run on a clean clone of 33311be: the replica drifted from about 1% to 8.03% of VDD within two frames and the sweep stopped. .ci/run on a clean clone of 81c945e, with the redrawn bias block: dc_typical 1.782 LSB at tt on the extracted core, binding, the replica within 1.33% of VDD at every first compare. Closed.
+     - .ci/run on a clean clone of 33311be: the replica drifted from about 1% to 8.03% of VDD within two frames and the sweep stopped. .ci/run on a clean clone of 81c945e, with the redrawn bias block: dc_typical 1.782 LSB at tt on the extracted core, binding, the replica within 1.33% of VDD at every first compare. .ci/run on a clean clone of 7f904ad: dc_typical 1.974 LSB at tt, met, with the two clipped end codes setting most of it (the gain of 1.069 comes from the top-plate parasitic, whose range rule goes with the array of D1), and bias_startup at tt sample 1 binding beside it (7.952%). Closed.
    * - D4
      - The frame's quiet-current rule (1 uA on the logic rail) is below the logic's own leakage at ff_hot, where a frame on the kit's model failed it at 1.056 uA.
      - blocks the dc rows at ff_hot
      - The rule compares each frame's quiet current with the logic rail's current between 1.5 and 1.95 us of the same run, with the logic in reset and both rails up, and fails a frame more than 1 uA above it. A run whose reset window cannot be measured fails (doc/notes/quiet-current-rule-at-ff-hot.md).
-     - make dc-ff-hot-quiet (ff_hot, code 512, extracted core, stand-in, 40 ns): 820.9 nA in reset and 935.0 nA quiet, 114 nA above it, met. The frame failed its gear check, because the bias loop stayed in coarse gear through the frame (D2, doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md). Open until a frame at ff_hot passes every check.
+     - make dc-ff-hot-quiet (ff_hot, code 512, extracted core, stand-in): before the redraw 820.9 nA in reset and 935.0 nA quiet (40 ns), met, but the frame failed its gear check; on 5af57fa it failed the gear check again because VMID's `.ic` was lost in the transient operating point at zero supply, and with VMID held at VDD/2 until 4 us (7f904ad, 80 ns) the frame passed every check: code 513 for the centre of 512, replica 0.27% of VDD at the first compare, 828.81 nA in reset and 956.96 nA quiet, 128 nA above it (doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md). Closed.
    * - D5
      - Power is 180.6 nW at tt against 150 nW, of which the logic takes 109.7 nW against its 100 nW budget and the eight-unit replica 32 nW against 1 nW.
      - blocks power_typical
@@ -206,4 +206,4 @@ The plan was read against the specification by reviewers who had no part in it. 
      - .ci/run took 1 h 47 min 44 s on a clean clone, 12 minutes inside CI's limit, most of it in kit-model runs that cannot give a figure and in the stand-in's frames at about 1,570 s of CPU each.
      - CI near its limit
      - The kit-model runs of dc_sweep and bias_startup are cut at 10 minutes, and every bench's CPU time is kept in doc/block_runs.md. Each dc run now measures its two frames from the release of reset with no lead-in frame, since the loop leaves coarse gear within the first frame's track clocks, and the frame's maximum step is the largest that halving did not move (doc/block_runs.md, Maximum time step of the dc frame).
-     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before, and the whole run passed in 5,989 s (1 h 40 min), set by the stand-in's sweep of eight runs of three frames each. .ci/run on a clean clone of 81c945e passed in 4,716 s (78.6 min), the stand-in's sweep taking 28,759 s of CPU. The run of codes 32 and 96 without a lead-in read 0 and 67, as before, in 3,251 s of CPU at 20 ns (tt, extracted core before the bias comparator was redrawn, stand-in), about a third less than with its lead-in frame. Under 85 minutes, and open until the model and the logic's flow run in it under 95.
+     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before, and the whole run passed in 5,989 s (1 h 40 min), set by the stand-in's sweep of eight runs of three frames each. .ci/run on a clean clone of 81c945e passed in 4,716 s (78.6 min), the stand-in's sweep taking 28,759 s of CPU. The run of codes 32 and 96 without a lead-in read 0 and 67, as before, in 3,251 s of CPU at 20 ns (tt, extracted core before the bias comparator was redrawn, stand-in), about a third less than with its lead-in frame. .ci/run on a clean clone of 7f904ad, with the stand-in's bias_startup at tt added, passed in 4,143 s (69.0 min), one outside run sharing the cores for its first 23 minutes. Under 85 minutes, and open until the model and the logic's flow run in it under 95.

@@ -161,7 +161,9 @@ The logic rail's current between 1.5 and 1.95 us, with the logic in reset and bo
 
 The sweep's first run, codes 32 and 96, was rerun this way (bench/step_study.py, tt, extracted core, stand-in, 20 ns step). It read 0 and 67, the codes that the same run's two measured frames read after a lead-in frame in .ci/run on a clean clone of 33311be, before reltol=1e-4 joined the options. The first decision stepped down, so GEAR fell at 11.25 us and no coarse step was taken. The replica sat 5.02% and 0.94% of VDD from VDD/2 at the two first compares, the logic rail drew 124.9 and 128.1 nW and the core 54.1 and 52.7 nW, and the leakage in reset was 29.90 nA. The run took 3,251 s of CPU (54,806 points). The frame at the centre of code 512 alone took 1,746 s at the same step, so dropping the lead-in frame saves about 1,600 s of a run of about 4,900 s, a third, or about 13,000 s over the sweep's eight runs. This saving is estimated from those two runs and was not measured on a paired run with a lead-in.
 
-`make dc-ff-hot-quiet` runs one such run at ff_hot, the centre of code 512 (stand-in, extracted core, 40 ns step). It took 1,437 s of CPU, and 1,547 s when it was run again with the same figures. The logic rail drew 820.9 nA in reset and 935.0 nA at most over 1 us away from the clock edges in the frame, 114 nA above it, so the frame met the quiet-current rule that the earlier fixed 1 uA limit would have failed. The frame failed its gear check instead: the bias loop stayed in coarse gear through the whole frame, with the replica 30.06% of VDD from VDD/2 at the first compare (doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md).
+Before the bias comparator was redrawn, `make dc-ff-hot-quiet` ran one such run at ff_hot, the centre of code 512 (stand-in, extracted core, 40 ns step). It took 1,437 s of CPU, and 1,547 s when it was run again with the same figures. The logic rail drew 820.9 nA in reset and 935.0 nA at most over 1 us away from the clock edges in the frame, 114 nA above it, so the frame met the quiet-current rule that the earlier fixed 1 uA limit would have failed. The frame failed its gear check instead: the bias loop stayed in coarse gear through the whole frame, with the replica 30.06% of VDD from VDD/2 at the first compare (doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md).
+
+On design 5af57fa the same target failed its gear check again (955.01 nA quiet against 828.82 nA in reset, 1,179 s of CPU at 80 ns): VMID started at 5 mV, because the operating point at zero supply fell back to a transient operating point, which does not keep the deck's `.ic` (doc/notes/bias-loop-coarse-through-first-frame-at-ff-hot.md). With VMID held at VDD/2 through an ideal switch until 4 us, as VB is (7f904ad), the frame passed every check: it read 513 for the centre of code 512 in 10 compares, the replica 0.27% of VDD from VDD/2 at the first compare, the logic rail drew 828.81 nA in reset and 956.96 nA at most over 1 us away from the clock edges, 128 nA above it, within the 1 uA rule, and the frame drew 1,334.9 nW from VDDL and 2,130.9 nW from VDD (make dc-ff-hot-quiet, ff_hot, extracted core, stand-in, 80 ns step, 1,355 s of CPU, 22 min 47 s of wall time beside .ci/run).
 
 ## CPU time of the benches
 
@@ -172,12 +174,17 @@ CPU times are user and system seconds of one thread. Each row names the run that
 | dc_sweep, 8 runs of a lead-in and two measured frames | stand-in | extracted core | 37,599 s, stopped when a run failed its replica check | not run | not run | .ci/run on a clean clone of 33311be |
 | dc_sweep, same | stand-in | schematic with wire estimates | 27,101 s, every frame | not run | not run | .ci/run on a clean clone, before the core was drawn into the benches |
 | dc_sweep, 8 runs of two frames from the release of reset, 80 ns step | stand-in | extracted core, redrawn bias block, 8 pF VMID hold | 28,759 s, every frame, 1.782 LSB | not run | not run | .ci/run on a clean clone of 81c945e |
+| dc_sweep, same | stand-in | extracted core, 7f904ad (VB on 3.8 pF, VMID held at VDD/2 until 4 us) | 23,582 s, every frame, 1.974 LSB | not run | one frame at code 512: 1,355 s | .ci/run on a clean clone of 7f904ad; make dc-ff-hot-quiet |
+| bias_startup, tt sample 1, in make check | stand-in | extracted core, 7f904ad | 814 s, 7.952%, 0.176 ms | | | .ci/run on a clean clone of 7f904ad |
+| signoff run signoff/adc.toml | kit | extracted core | spec check 1,397 s and faults check 71 s of wall time | | | .ci/run on a clean clone of 7f904ad |
+| signoff run signoff/core.toml | kit | extracted core | spec check 292 s, faults check 86 s and DRC 15 s of wall time | | | .ci/run on a clean clone of 7f904ad |
 | dc_sweep, codes 32 and 96 (40 ns) and codes 288 and 352 (80 ns) | stand-in | extracted core, redrawn bias block | 3,533 s and 3,433 s, replica 0.55 to 1.21% at each first compare | | | bench/step_study.py |
 | bias_startup, sample 1, ending once the band has held | stand-in | extracted core, redrawn bias block, VB on 2 pF | 1,910 s (ended at 1.8 ms) | 1,685 s (ended at 1.8 ms) | 2,540 s (to 2.6 ms, band not held) | bench/standin.py --bench bias_startup --samples 1 |
 | bias_startup, samples 1 to 6, ending once the band has held | stand-in | extracted core, design 5af57fa (VB on 3.8 pF, 25 fF up and 10 fF down pump) | 826, 1,058, 946, 940, 953 and 1,063 s, every band held (ended at 0.8 to 0.9 ms) | 1,246, not recorded, not recorded, 1,299, 926 and 1,384 s, every band held (ended at 1.3 to 1.4 ms) | 881, not recorded, not recorded, 991, 1,073 and 1,032 s, every band held (ended at 0.9 to 1.0 ms) | bench/standin.py --corner C --bench bias_startup --sample N --threads 1, one run at a time a worktree |
+| bias_startup, tt sample 1, on a copy carrying tests/faults/bias_comparator_swapped.patch | stand-in | extracted core, design 5af57fa | 1,795 s, to 2.6 ms: replica_centre 48.98%, missed, so the fault is caught | | | make standin-fault (30 min 14 s of wall time) |
 | dc_sweep, one frame | stand-in | extracted core | about 1,570 s | | | the same run, divided by its frames |
 | dc_sweep, codes 32 and 96 from the release of reset, 20 ns step | stand-in | extracted core | 3,251 s | | | bench/step_study.py |
-| dc_sweep, one frame at the centre of code 512 from the release of reset | stand-in | extracted core | 1,746 s (20 ns), 1,619 s (40 ns), 1,429 s (80 ns), 1,558 s (160 ns) | | 1,437 s (40 ns), failed its gear check | bench/step_study.py, make dc-ff-hot-quiet |
+| dc_sweep, one frame at the centre of code 512 from the release of reset | stand-in | extracted core | 1,746 s (20 ns), 1,619 s (40 ns), 1,429 s (80 ns), 1,558 s (160 ns) | | 1,437 s (40 ns), failed its gear check; 1,179 s (80 ns, 5af57fa), failed its gear check; 1,355 s (80 ns, 7f904ad), every check passed | bench/step_study.py, make dc-ff-hot-quiet |
 | dc_sweep, one frame at the centre of code 512 with its lead-in | kit | schematic with wire estimates | stops at a logic edge | stops at a logic edge | 1,878 s, ran to its end | single runs |
 | dc_sweep in signoff/adc.toml | kit | extracted core | stops at 67.5 us | stops at 10.97 us | cut at the bench's time limit of 60 minutes | .ci/run on a clean clone of 33311be |
 | dc_sweep in signoff/adc.toml | kit | extracted core | cut at 10 minutes | cut at 10 minutes | cut at 10 minutes | .ci/run on a clean clone of 62c530b, beside the stand-in |
@@ -200,6 +207,8 @@ CPU times are user and system seconds of one thread. Each row names the run that
 On the kit's model no run of dc_sweep or bias_startup ends inside CI, so signoff/adc.toml cuts both benches at 10 minutes a run. With the earlier limits (60 and 30 minutes) `signoff run signoff/adc.toml` took about 57 minutes of the 1 h 47 min 44 s of `.ci/run` on a clean clone of 33311be, beside the stand-in's dc_sweep, which finished last. With the 10-minute cut, the spec check of signoff/adc.toml took 1,353 s and the faults check 98 s (.ci/run on a clean clone of 62c530b, beside the stand-in), and signoff/core.toml's spec check 337 s. In that run each of the stand-in's eight frame runs had taken about 1,230 s of CPU in its first 1,957 s of wall time, while the sign-off shared the cores.
 
 The whole `.ci/run` on a clean clone of 81c945e with an empty HOME took 4,716 s (78.6 minutes): signoff/adc.toml's spec check 1,485 s and faults check 93 s, signoff/core.toml's spec check 429 s and faults check 145 s, all beside the stand-in's dc_sweep, which finished last. For about its first 13 minutes two runs outside CI (a stand-in bias_startup and a dc frame study) shared the cores with it.
+
+The whole `.ci/run` on a clean clone of 7f904ad with an empty HOME passed in 4,143 s (69.0 minutes, 26,329 s of user CPU): signoff/adc.toml's spec check 1,397 s and faults check 71 s, signoff/core.toml's spec check 292 s and faults check 86 s, beside the stand-in's dc_sweep at tt (23,582 s of CPU, which finished last) and its bias_startup at tt on sample 1 (814 s). For its first 23 minutes one run outside CI (make dc-ff-hot-quiet, one thread) shared the eight cores with it. The stand-in's sweep took 5,177 s less CPU than on 81c945e, where its frames ran the same 80 ns step; the frame runs were not timed apart, so the cause of the difference is not shown.
 
 ## Not run yet
 
