@@ -181,12 +181,12 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The bias comparator and its sampled pair are drawn without symmetry. SMID couples 6.1 fF to CKB and SREP none, SREP 6.1 fF to O2 and SMID none, so the pair works with tens of millivolts of offset, and a VMID step of more than about 0.5 mV spends the band through the replica's gain of about 45.
      - blocks replica_centre, bias_settle, and every dc frame on the extracted core
      - The bias comparator rebuilt on an nmos pair with a latch lifted from its drains, drawn with its latch and sampled pair mirrored about one axis, each quiet track between VSS shields, and the divider, hold and pumps moved off the bias columns. VMID is held on 8 pF, so that a refresh lands within 0.5 mV (doc/notes/bias-block-drawn-mirrored.md, doc/notes/vmid-hold-drift.md).
-     - make layout (layout/coupling.py on the extraction, design 5af57fa): SREP and SMID carry 25.04 and 25.08 fF of wiring, at most 0.234 fF to any switching net (SMID to CKB was 6.1 fF), and every coupling of the bias comparator's mirrored pairs above 0.1 fF is within 3.1% of its twin, so the script's 10% limit is on. bias_decision, extracted core, kit's model (signoff run signoff/core.toml at 5af57fa): 2 mV decided in 5.418 us at ss_cold, 0.200 us at tt, 0.022 us at ff_hot, and the swapped-input fault caught at every corner. vmid_refresh, schematic, 8 pF: -0.080, -0.023 and -0.399 mV at tt, ss_cold and ff_hot. bias_startup, extracted core, stand-in, with VB on 3.8 pF, a 25 fF up and 10 fF down fine pump and VMID tracked through the coarse gear: the band held on all 18 runs (tt, ss_cold and ff_hot, samples 1 to 6), settling in 0.153 to 0.713 ms, the replica at most 6.93% from VDD/2 over the window's second half, VMID's refresh steps at most 0.46 mV (ff_hot sample 6) (bench/standin.py --corner C --bench bias_startup --sample N; figures in signoff/pending). make standin-fault: on a copy with the bias comparator's inputs swapped the replica missed at 48.98% of VDD (tt, sample 1), so the fault is caught on the stand-in too. Closed.
+     - make layout (layout/coupling.py on the extraction, design 5af57fa): SREP and SMID carry 25.04 and 25.08 fF of wiring, at most 0.234 fF to any switching net (SMID to CKB was 6.1 fF), and every coupling of the bias comparator's mirrored pairs above 0.1 fF is within 3.1% of its twin, so the script's 10% limit is on. bias_decision, extracted core, kit's model (signoff run signoff/core.toml at 5af57fa): 2 mV decided in 5.418 us at ss_cold, 0.200 us at tt, 0.022 us at ff_hot, and the swapped-input fault caught at every corner. vmid_refresh, schematic, 8 pF: -0.080, -0.023 and -0.399 mV at tt, ss_cold and ff_hot. bias_startup, extracted core, stand-in, with VB on 3.8 pF, a 25 fF up and 10 fF down fine pump and VMID tracked through the coarse gear: the band held on all 18 runs (tt, ss_cold and ff_hot, samples 1 to 6), settling in 0.153 to 0.713 ms, the replica at most 6.93% from VDD/2 over the window's second half, VMID's refresh steps at most 0.46 mV (ff_hot sample 6) (bench/standin.py --corner C --bench bias_startup --sample N; figures in signoff/pending). make standin-fault: on a copy with the bias comparator's inputs swapped the replica missed at 48.98% of VDD (tt, sample 1, extracted core, stand-in), so the fault is caught on the stand-in too. Closed.
    * - D3
      - dc_typical was met on the stand-in before the core was drawn into the benches (0.4627 LSB), and on the extracted core its pending row went back to not yet met, so CI passed with no figure for the main row.
      - a met row can regress unseen
      - The stand-in treats a row as binding at every corner that its pending row names after "binding on the stand-in at", so a failed run of its bench fails CI there. dc_typical, dc_corners, dc_monotonic and dc_decided are binding at tt.
-     - .ci/run on a clean clone of 33311be: the replica drifted from about 1% to 8.03% of VDD within two frames and the sweep stopped. .ci/run on a clean clone of 81c945e, with the redrawn bias block: dc_typical 1.782 LSB at tt on the extracted core, binding, the replica within 1.33% of VDD at every first compare. .ci/run on a clean clone of 7f904ad: dc_typical 1.974 LSB at tt, met, with the two clipped end codes setting most of it (the gain of 1.069 comes from the top-plate parasitic, whose range rule goes with the array of D1), and bias_startup at tt sample 1 binding beside it (7.952%). Closed.
+     - .ci/run on a clean clone of 33311be: the replica drifted from about 1% to 8.03% of VDD within two frames and the sweep stopped. .ci/run on a clean clone of 81c945e, with the redrawn bias block: dc_typical 1.782 LSB at tt on the extracted core, binding, the replica within 1.33% of VDD at every first compare. .ci/run on a clean clone of 7f904ad: dc_typical 1.974 LSB at tt (extracted core, stand-in), met, with the two clipped end codes setting most of it (the gain of 1.069 comes from the top-plate parasitic, whose range rule goes with the array of D1), and bias_startup at tt sample 1 binding beside it (7.952%). Closed.
    * - D4
      - The frame's quiet-current rule (1 uA on the logic rail) is below the logic's own leakage at ff_hot, where a frame on the kit's model failed it at 1.056 uA.
      - blocks the dc rows at ff_hot

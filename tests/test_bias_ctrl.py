@@ -19,13 +19,13 @@ COARSE_RATIO = 160.0 / 3960.0
 
 # the fine pump's steps at VB = VDD/2, 25 fF up and 10 fF down into 3.8 pF, in units of VDD
 FINE_UP = 0.5 * 25.0 / 3825.0
-FINE_SLEW = 0.5 * 10.0 / 3810.0
+FINE_DOWN = 0.5 * 10.0 / 3810.0
 
 # the gear-slip cases wander at 0.9 of the down step. Runs of 16 to 31 agreeing decisions come only
 # in a narrow band of wander: at gain 2 and tau 0.62 us the intact controller holds its band from
 # 0.85 to 0.95 of the step and the broken one fails there, found by stepping the wander by 0.05 of
 # the step (0.002 of VDD a clock, 0.80 of the step, with 10 fF each way on the earlier 2 pF)
-SLIP_DRIFT = f"+drift={0.9 * FINE_SLEW:.5f}"
+SLIP_DRIFT = f"+drift={0.9 * FINE_DOWN:.5f}"
 
 # replica time constants in us, with 0.62 (tt) and 34.8 (ss_cold) from bench/replica_step.sp with the
 # eight-unit replica; the loop settles without a coarse limit cycle at each of them
