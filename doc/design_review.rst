@@ -206,4 +206,4 @@ The plan was read against the specification by reviewers who had no part in it. 
      - .ci/run took 1 h 47 min 44 s on a clean clone, 12 minutes inside CI's limit, most of it in kit-model runs that cannot give a figure and in the stand-in's frames at about 1,570 s of CPU each.
      - CI near its limit
      - The kit-model runs of dc_sweep and bias_startup are cut at 10 minutes, and every bench's CPU time is kept in doc/block_runs.md. Each dc run now measures its two frames from the release of reset with no lead-in frame, since the loop leaves coarse gear within the first frame's track clocks, and the frame's maximum step is the largest that halving did not move (doc/block_runs.md, Maximum time step of the dc frame).
-     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before, and the whole run passed in 5,989 s (1 h 40 min), set by the stand-in's sweep of eight runs of three frames each. .ci/run on a clean clone of 81c945e passed in 4,716 s (78.6 min), the stand-in's sweep taking 28,759 s of CPU. The run of codes 32 and 96 without a lead-in read 0 and 67, as before, in 3,251 s of CPU at 20 ns (tt, extracted core before the bias comparator was redrawn, stand-in), about a third less than with its lead-in frame. .ci/run on a clean clone of 7f904ad, with the stand-in's bias_startup at tt added, passed in 4,143 s (69.0 min), one outside run sharing the cores for its first 23 minutes. Under 85 minutes, and open until the model and the logic's flow run in it under 95.
+     - .ci/run on a clean clone of 62c530b: signoff/adc.toml's spec check took 1,353 s, where it took about 57 minutes before, and the whole run passed in 5,989 s (1 h 40 min), set by the stand-in's sweep of eight runs of three frames each. .ci/run on a clean clone of 81c945e passed in 4,716 s (78.6 min), the stand-in's sweep taking 28,759 s of CPU. The run of codes 32 and 96 without a lead-in read 0 and 67, as before, in 3,251 s of CPU at 20 ns (tt, extracted core before the bias comparator was redrawn, stand-in), about a third less than with its lead-in frame. .ci/run on a clean clone of 7f904ad, with the stand-in's bias_startup at tt added, passed in 4,143 s (69.0 min), one outside run sharing the cores for its first 23 minutes. On a clean clone of 4ae8bb4, alone on the machine, it passed in 4,336 s (72.3 min). Under 85 minutes, and open until the model and the logic's flow run in it under 95.

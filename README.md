@@ -60,7 +60,7 @@ make logic-power    # sar_logic and bias_ctrl on the logic rail over one frame a
 make standin-fault  # the stand-in's bias_startup at tt on a copy carrying tests/faults/bias_comparator_swapped.patch
 ```
 
-`.ci/run` installs the Debian and Python packages that these commands use (make, patch, numpy, scipy, pytest, matplotlib) and then runs `make check`, which fails when the stand-in fails. On a clean clone of 7f904ad with an empty HOME, `.ci/run` passed in 69.0 minutes of its 120 (doc/block_runs.md, CPU time of the benches). CI runs the stand-in's dc_sweep at tt and its bias_startup at tt on mismatch sample 1; `make standin` runs the other bias_startup samples and corners and dc_sweep at ss_cold and ff_hot. The stand-in needs openvaf-r to build the rebuilt partition model, and the layout script needs the klayout Python module ($PYTHON_EXE).
+`.ci/run` installs the Debian and Python packages that these commands use (make, patch, numpy, scipy, pytest, matplotlib) and then runs `make check`, which fails when the stand-in fails. On a clean clone of 4ae8bb4 with an empty HOME, `.ci/run` passed in 72.3 minutes of its 120 (doc/block_runs.md, CPU time of the benches). CI runs the stand-in's dc_sweep at tt and its bias_startup at tt on mismatch sample 1; `make standin` runs the other bias_startup samples and corners and dc_sweep at ss_cold and ff_hot. The stand-in needs openvaf-r to build the rebuilt partition model, and the layout script needs the klayout Python module ($PYTHON_EXE).
 
 ## Sign-off
 

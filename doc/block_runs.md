@@ -210,6 +210,8 @@ The whole `.ci/run` on a clean clone of 81c945e with an empty HOME took 4,716 s 
 
 The whole `.ci/run` on a clean clone of 7f904ad with an empty HOME passed in 4,143 s (69.0 minutes, 26,329 s of user CPU): signoff/adc.toml's spec check 1,397 s and faults check 71 s, signoff/core.toml's spec check 292 s and faults check 86 s, beside the stand-in's dc_sweep at tt (23,582 s of CPU, which finished last) and its bias_startup at tt on sample 1 (814 s). For its first 23 minutes one run outside CI (make dc-ff-hot-quiet, one thread) shared the eight cores with it. The stand-in's sweep took 5,177 s less CPU than on 81c945e, where its frames ran the same 80 ns step; the frame runs were not timed apart, so the cause of the difference is not shown.
 
+The whole `.ci/run` on a clean clone of 4ae8bb4 (a test-name change after 7f904ad) with an empty HOME and no other run on the machine passed in 4,336 s (72.3 minutes, 29,157 s of user CPU) with the same figures: signoff/adc.toml's spec check 1,391 s and faults check 80 s, signoff/core.toml's spec check 326 s and faults check 97 s, the stand-in's dc_sweep at tt 25,811 s of CPU (1.974 LSB) and its bias_startup at tt on sample 1 924 s (7.952%, 0.176 ms). The clone had no ../shared beside it, so the sign-off's lock comparison printed N/A in that run; in the run of 7f904ad it passed.
+
 ## Not run yet
 
 The VB load-current run at ff_hot and the bias-comparator timing run at ss_cold have no bench yet. The crossings are in doc/crossings.md.
