@@ -141,7 +141,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The dc frame's operating point with both rails up has no solution that ngspice finds, at codes 32 and 512 at tt and at ss_cold (doc/notes/dc-frame-operating-point.md).
      - blocks every dc row
      - The frame starts at zero supply and raises VDDL, then VDD, during reset; an ideal switch in the bench holds VB at its balance point until 1 us before the first clock edge, where dc_sweep checks it.
-     - Stand-in, schematic: the operating point converges at tt (code 32) and ss_cold (code 512); the ss_cold frame at code 512 reads 512. The sweep at tt reads all 16 inputs, 0.46 LSB from the line after offset and gain removal, no non-monotonic step (dc_sweep, stand-in, schematic, .ci/run on a clean clone).
+     - Stand-in, schematic: the operating point converges at tt (code 32) and ss_cold (code 512); the ss_cold frame at code 512 reads 512. The sweep at tt reads all 16 inputs, 0.46 LSB from a least-squares line after offset and gain removal, no non-monotonic step (dc_sweep, stand-in, schematic, .ci/run on a clean clone).
    * - F13
      - On the supply ramp the shifter's 0 read as "down" against the reset state "up", a false reversal that took the gear to fine at the first clock (doc/notes/bias-loop-not-settling-on-stand-in.md).
      - blocks bias_settle

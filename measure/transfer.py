@@ -1,4 +1,4 @@
-"""DC transfer of the converter: test inputs, ideal codes and the straight-line error."""
+"""DC transfer of the converter: test inputs, ideal codes and the error from a least-squares line after offset and gain removal."""
 
 import numpy as np
 

@@ -36,7 +36,7 @@ Figures come from the sign-off runs of `make check`, from the stand-in on the re
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| dc_typical, dc_corners, dc_monotonic, dc_decided, power_typical | 2 LSB, 3 LSB, 0 steps, 100%, 150 nW | 1.974 LSB after offset and gain removal, 0 non-monotonic steps, 2.21% of the phase, met and binding at tt; 196.6 nW, not met. The gain is 1.069, so the end inputs (codes 32 and 992) read 0 and 1023 and set most of the error, leaving 0.026 LSB to the limit. One ff_hot frame (centre of code 512) read 513 and met the quiet-current rule | dc_sweep, tt, extracted core, stand-in (bench/standin.py --corner tt --bench dc_sweep in .ci/run on a clean clone of 7f904ad); make dc-ff-hot-quiet (ff_hot, extracted core, stand-in) for the ff_hot frame; the sweep at ss_cold and ff_hot not run; the kit's model stops or outruns every frame |
+| dc_typical, dc_corners, dc_monotonic, dc_decided, power_typical | 2 LSB, 3 LSB, 0 steps, 100%, 150 nW | 1.974 LSB from a least-squares line after offset and gain removal, 0 non-monotonic steps, 2.21% of the phase, met and binding at tt; 196.6 nW, not met. The gain is 1.069, so the end inputs (codes 32 and 992) read 0 and 1023 and set most of the error, leaving 0.026 LSB to the limit. One ff_hot frame (centre of code 512) read 513 and met the quiet-current rule | dc_sweep, tt, extracted core, stand-in (bench/standin.py --corner tt --bench dc_sweep in .ci/run on a clean clone of 7f904ad); make dc-ff-hot-quiet (ff_hot, extracted core, stand-in) for the ff_hot frame; the sweep at ss_cold and ff_hot not run; the kit's model stops or outruns every frame |
 | replica_centre, bias_settle | 8% of VDD, 2 ms | met and binding at tt, ss_cold and ff_hot on mismatch samples 1 to 6: the band held in every run, settling in 0.153 to 0.239 ms at tt, 0.675 to 0.713 ms at ss_cold and 0.263 to 0.350 ms at ff_hot; replica_error_pct reads 7.86 to 8.00% (the widest distance after the last band exit, so a held run reads just under 8), and over the window's second half the replica sat at most 3.09 to 4.09% from VDD/2 at tt, 3.14 to 5.21% at ss_cold and 4.27 to 6.93% at ff_hot | bias_startup, extracted core, design 5af57fa, stand-in (bench/standin.py --corner C --bench bias_startup --sample N; make check runs tt sample 1); the kit's model stops or outruns every run |
 | comparator_noise | 170 uV | 160.75 uV (tt), 162.38 uV (ss_cold), 169.01 uV (ff_hot), met | comparator_noise, .noise estimate, schematic, kit's model |
 | core_decision (core) | 6.25 us | 6.046 us at ss_cold (0.5 LSB at VDD/4, the pmos path), 4.997 us for the MSB; 0.165 us at tt and 0.019 us at ff_hot, met | core_decision, extracted core with the mirrored bias block, VB on 3.8 pF, kit's model (signoff run signoff/core.toml at 5af57fa: SIGNOFF PASS) |

@@ -149,7 +149,7 @@ With 10 fF each way on 2 pF (the design before VB's hold was enlarged) the same 
 | Output code | 6 | 73 | 141 | 208 | 276 | 343 | 411 | 478 | 546 | 613 | 681 | 748 | 816 | 884 | 951 | 1019 |
 | Replica at first compare (% of VDD) | 3.21 | 0.52 | 2.46 | 0.61 | 2.27 | 1.24 | 1.98 | 1.02 | 1.88 | 1.14 | 2.12 | 1.46 | 2.39 | 1.73 | 2.51 | 1.83 |
 
-error_lsb 0.4627 after offset and gain removal, gain 1.055 (the top-plate parasitic), no non-monotonic step, no end code, slowest decision 2.24% of its phase, no unresolved decision, power 180.6 nW (136.7 nW from VDDL, 43.7 nW from VDD, 0.19 nW of clock drive), logic rail quiet current at most 233 nA. The first frame of each run reads the replica further from VDD/2 than the second because the loop is still walking back the coarse step that reset gives it in the lead-in. With one divider switch, at the bottom, the same sweep (dc_sweep, tt, schematic, stand-in, 21,659 s of CPU) read the same 16 codes, with the replica 4.2 to 5.4% off at each run's first frame.
+error_lsb 0.4627 from a least-squares line after offset and gain removal, gain 1.055 (the top-plate parasitic), no non-monotonic step, no end code, slowest decision 2.24% of its phase, no unresolved decision, power 180.6 nW (136.7 nW from VDDL, 43.7 nW from VDD, 0.19 nW of clock drive), logic rail quiet current at most 233 nA. The first frame of each run reads the replica further from VDD/2 than the second because the loop is still walking back the coarse step that reset gives it in the lead-in. With one divider switch, at the bottom, the same sweep (dc_sweep, tt, schematic, stand-in, 21,659 s of CPU) read the same 16 codes, with the replica 4.2 to 5.4% off at each run's first frame.
 
 The figures above are of the schematic with wire estimates. With the benches on the extracted core, .ci/run on a clean clone gave no figure: the run of codes 288 and 352 failed when DAC_N_5 rose 100.6 ns after its clock edge (doc/notes/dac-select-after-edge.md), and the sweep stopped its other runs after 26,618 s of CPU in all. The same bench code on the kit's model stopped with "timestep too small" at 67.5 us at tt and 10.97 us at ss_cold on the extracted core; at ff_hot its first run had not ended when the spec check reached its 3600 s limit. A single ff_hot frame on the kit's model (schematic with estimates, a lead-in and the centre of code 512, VB started at a guessed 0.31 V) ran to its end in 1,878 s of CPU, read 514 and drew 1.056 uA from the logic rail over 1 us away from the clock edges, above the 1 uA rule.
 
